@@ -1,0 +1,117 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from homir.loop import R_REF, Board, Runner, environment_vdd  # noqa: E402
+from homir.figures import relative_change, worst_shift  # noqa: E402
+from homir.settle import settle  # noqa: E402
+
+SENSOR = 200e3
+PERIODS = 10  # periods of one search run
+STEP = (2e-3, 2e-3)  # V, finite-difference steps on SNS and VCTRL
+SPREAD = 0.01  # the convert bench starts 1 % above and 1 % below
+RIPPLE_PHASES = (0.0, 0.25, 0.5, 0.75)  # of a ripple cycle
+RIPPLE_PERIODS = 2
+
+
+def folder(name):
+    return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def settled(board, name, offset=0.0):
+    """Settle the loop from a start offset by a fraction of each slow state."""
+    runner = Runner(board, folder(name))
+    duty = board.sensor / R_REF
+    vdd = board.vdd
+    vctrl = vdd / 4 + duty * vdd / 2
+    runner.start(vctrl)
+
+    # The search starts from the ideal balance, SNS at VA and VCTRL at the duty R_sen/R_ref.
+    start = np.array([runner.anchor["xdut.va"], vctrl]) * (1 + offset)
+    result = settle(runner, start, STEP, PERIODS)
+    print(f"* {name}: {result.runs} search runs, last update {result.change * 100:.5f} % of reading, "
+          f"window agreement {result.agreement * 100:.5f} %, multipliers {np.round(result.multipliers, 4).tolist()}")
+    return runner, result
+
+
+def report(name, result):
+    print(f"{name}_duty = {result.duty:.8f}")
+    print(f"{name}_search_runs = {result.runs}")
+    print(f"{name}_last_update_pct = {abs(result.change) * 100:.6f}")
+    print(f"{name}_window_agreement_pct = {abs(result.agreement) * 100:.6f}")
+
+
+def convert(vdd):
+    results = []
+    for sign, name in ((+1, "above"), (-1, "below")):
+        _, result = settled(Board(vdd, SENSOR), name, sign * SPREAD)
+        report(name, result)
+        results.append(result.duty)
+    duty = float(np.mean(results))
+    print(f"duty = {duty:.8f}")
+    print(f"duty_ratio = {duty * R_REF / SENSOR:.8f}")
+    print(f"start_spread_pct = {relative_change(*results) * 100:.6f}")
+
+
+def supply(low, high):
+    duties = {}
+    for name, vdd in (("low", low), ("high", high)):
+        _, result = settled(Board(vdd, SENSOR), name)
+        report(name, result)
+        duties[name] = result.duty
+    print(f"code_change_pct = {relative_change(duties['low'], duties['high']) * 100:.6f}")
+
+
+def ripple(vdd):
+    runner, result = settled(Board(vdd, SENSOR), "settle")
+    report("settled", result)
+    state = dict(runner.log[-1].state)
+    period = float(np.mean(runner.log[-1].reading.lengths))
+
+    # A whole number of ripple cycles in each triangle period, near 1 MHz, so that
+    # every period sees the ripple at the same phase and nothing cancels.
+    cycles = round(period / 1e-6)
+    ripple_period = period / cycles
+    print(f"ripple_period_ns = {ripple_period * 1e9:.4f}")
+    quiet = runner.simulate(state, RIPPLE_PERIODS, margin=1.15).reading.duty
+    print(f"quiet_duty = {quiet:.8f}")
+    shifts = []
+    for phase in RIPPLE_PHASES:
+        runner.board = Board(vdd, SENSOR, ripple=(ripple_period, phase * ripple_period), step=0.1e-6)
+        duty = runner.simulate(state, RIPPLE_PERIODS, margin=1.15).reading.duty
+        shift = (duty - quiet) / quiet * 100
+        print(f"shift_phase{int(phase * 1000)}_pct = {shift:.6f}")
+        shifts.append(shift)
+    print(f"code_shift_pct = {worst_shift(shifts):.6f}")
+
+
+def power(vdd):
+    runner, result = settled(Board(vdd, SENSOR), "settle")
+    report("settled", result)
+    current = runner.log[-1].supply_current
+    print(f"supply_ua = {current * 1e6:.6f}")
+    print(f"analog_uw = {current * vdd * 1e6:.6f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("convert", "supply", "ripple", "power"))
+    bench = parser.parse_args().bench
+    vdd = environment_vdd()
+    if bench == "convert":
+        convert(vdd)
+    elif bench == "supply":
+        supply(environment_vdd("SIGNOFF_VDD_LO"), environment_vdd("SIGNOFF_VDD_HI"))
+    elif bench == "ripple":
+        ripple(vdd)
+    else:
+        power(vdd)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,40 @@
+* homir start-up from a supply ramp at 50 kOhm
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/homir_bias.spice
+.include spice/homir_arms.spice
+.include spice/homir_vafilter.spice
+.include spice/homir_switch.spice
+.include spice/homir_driver.spice
+.include spice/homir_pair.spice
+.include spice/homir_comp.spice
+.include spice/homir_divider.spice
+.include spice/homir_amp.spice
+.include spice/homir_twg.spice
+.include spice/homir.spice
+.param vdd=1.8
+
+* BOARD
+VSUP vsup 0 PWL(0 0 10u {vdd})
+RSUP vsup vdd 1
+XDUT sns sw ibias pwm tri vdd 0 homir
+RREF vdd sns 500k
+CL sns 0 10n
+RSEN sns sw 50k
+CSNS sns 0 3p
+CSW sw 0 3p
+IB vdd ibias PWL(0 0 10u 100n)
+RIB vdd ibias 100meg
+CIB vdd ibias 1p
+CPWM pwm 0 20f
+CTRI tri 0 20f
+
+* RUN
+* the last 3 ms hold the ten periods that are measured
+.tran 0.25u 60m 57m 0.5u
+.save v(xdut.ph) v(tri)
+.control
+set num_threads=1
+run
+wrdata startup.dat v(xdut.ph) v(tri)
+.endc
+.end

@@ -1,0 +1,79 @@
+homir_twg start-up from a supply ramp, frequency and levels
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/homir_bias.spice
+.include spice/homir_comp.spice
+.include spice/homir_divider.spice
+.include spice/homir_twg.spice
+
+* PARAMETERS
+.param vdd=1.8
+.param tstop=2m
+.csparam vdd={vdd}
+.csparam tstop={tstop}
+
+* SUPPLY
+* 0 to vdd in 10 us
+VSUP vsup 0 PWL(0 0 10u {vdd})
+RSUP vsup vdd 1
+VSTWG vdd vdd_twg 0
+VSDIV vdd vdd_div 0
+
+* BIAS
+IB vdd ib 100n
+RIB vdd ib 100meg
+CIB vdd ib 1p
+XBIAS ib nbias pbias vdd 0 homir_bias
+
+* DUT
+XDIV vhi vlo vdd_div 0 homir_divider
+XTWG vhi vlo triv tri nbias pbias vdd_twg 0 homir_twg
+CTRI tri 0 20f
+
+* PWM COMPARATOR LOAD
+VCTRL ctrl_src 0 {vdd/2}
+RCTRL ctrl_src ctrl 1meg
+XPWM ctrl triv pwm nbias pbias vdd 0 homir_comp
+CPWM pwm 0 20f
+
+.control
+set num_threads=1
+save v(triv) v(tri) v(vhi) v(vlo) i(vstwg) i(vsdiv)
+tran 0.1u $&tstop 0 0.2u
+rusage time
+
+* whole periods run from one top turn (TRI falling) to the next
+let half = vdd/2
+let high = v(tri) gt half
+let n = length(high)
+let edges = high[0,n-2] - high[1,n-1]
+let falls = mean(edges gt 0.5)*length(edges)
+let periods = falls - 1
+print periods
+
+* last whole periods, up to four
+let k2 = falls
+let k1 = max(falls - 4, 1)
+let used = k2 - k1
+meas tran t_first when v(tri)=$&half fall=$&k1
+meas tran t_last when v(tri)=$&half fall=$&k2
+meas tran t_rise when v(tri)=$&half rise=$&k2
+let f_tri_hz = used/(t_last - t_first)
+let t_prev = t_last - (t_last - t_first)/used
+meas tran v_top max v(triv) from=$&t_prev to=$&t_last
+meas tran v_bottom min v(triv) from=$&t_prev to=$&t_last
+meas tran v_hi avg v(vhi) from=$&t_prev to=$&t_last
+meas tran v_lo avg v(vlo) from=$&t_prev to=$&t_last
+
+* rise and fall times of the last period, the slope mismatch
+let t_up = t_last - t_rise
+let t_down = (t_last - t_first)/used - t_up
+let up_down_mismatch_pct = abs(t_up - t_down)/(t_up + t_down)*200
+
+* supply current of the generator (with its comparators) and of the divider
+meas tran i_twg avg i(vstwg) from=$&t_prev to=$&t_last
+meas tran i_div avg i(vsdiv) from=$&t_prev to=$&t_last
+let twg_ua = i_twg*1e6
+let div_ua = i_div*1e6
+print f_tri_hz v_top v_bottom v_hi v_lo up_down_mismatch_pct twg_ua div_ua
+.endc
+.end

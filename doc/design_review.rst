@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who saw only the
+specification and the plan and worked concrete cases through it by hand. A second
+reading of the plan later added three cases (S1 to S3). Each row gives the failing
+case, its severity, the fix and the test or run that covers it. Where the part that
+covers a case is not built yet, the row says so and the case is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A strongly inverted pfet_01v8_lvt pair at ss_cold (threshold near 0.68 V)
+       needs its source at 1.82 V with the inputs at 0.81 V, above a 1.62 V supply.
+     - breaks function
+     - The pair runs in weak inversion near 15 nA a side, which leaves room for the
+       tail at the 1.57 V ripple trough.
+     - Rows ``amp_tail_headroom`` (tail \|Vds\| at least 100 mV at 1.57 V) and
+       ``amp_pair_current`` (within 5 %) at every corner. The loop bench prints
+       omega_u at vdd_lo and vdd_hi.
+   * - R2
+     - Miller-node leakage of 7 pF at 105 C is nulled by 1.7 mV of input offset,
+       0.37 % of reading. One small nfet drain alone leaks 4 to 5 pA there.
+     - breaks a row
+     - Cc near 200 pF with the pair's current divided by N near 35, junctions on that
+       node balanced, no preset on it.
+     - Not built yet: the offset at ff_hot against 27 C belongs to the model's
+       mismatch row. The amplifier's offset bench prints the offset at each corner.
+   * - R3
+     - With a strongly inverted pair the offset from the divided branch grows 24 %
+       from 27 C to -40 C, 0.29 % of reading at one sigma.
+     - breaks a row
+     - The weakly inverted pair of R1.
+     - Not built yet: the model's mismatch row prints each sample's offset at
+       -40, 27 and 105 C.
+   * - R4
+     - Ten periods remove only 6 to 14 % of a residual in the slow loop mode, so a
+       stop on SNS drift leaves up to 0.15 % of duty error, and with two states the
+       drift can be zero while the duty is 0.09 % off.
+     - breaks a row
+     - Newton shooting on SNS and the integrator. The search stops when the update
+       moves the duty by less than 0.005 %, and a following ten-period window must
+       agree within 0.01 %.
+     - ``tests/test_settle.py`` (a zero-drift start that must not stop), and the
+       row ``settling_agreement`` (starts 1 % above and below agree within 0.02 %).
+   * - R5
+     - With 2 mV of ripple on VCTRL and 1 mV on the taps, a 200 us period of exactly
+       200 ripple cycles shifts the code by 0.5 to 0.9 %.
+     - breaks a row
+     - VCTRL and the taps are filtered, the ripple at the comparator decisions stays
+       under 0.3 mV in sum, and the bench runs four ripple phases.
+     - Row ``supply_ripple`` at tt and ss_cold, worst of four phases.
+   * - R6
+     - At ss_cold the diode divider carries 10^4 less current than at tt, so the
+       ripple splits by parasitic capacitance and the mean thresholds move 4 to 10 mV.
+     - breaks a row
+     - A capacitor across each diode, sized at ss_cold.
+     - The divider's ripple bench at ss_cold (mean tap shift at most 0.3 mV) and the
+       row ``oscillator_startup``.
+   * - R7
+     - Both trim readings are quantized too, so at 50 kOhm the error can reach 0.20 %,
+       and the bound is 62 Ohm at 6.2 kHz.
+     - breaks a row
+     - The bound |e_R| + |(1 - x) e_50 + x e_400| at the actual f_TRI, with stepped
+       trim readings.
+     - Not built yet (model and trim procedure).
+   * - R8
+     - Trim at 1.8 V leaves the offset's gain error 4 Vos/VDD and the SW-pin charge
+       free to move with the supply, 0.17 % across the range.
+     - breaks a row
+     - sigma(Vos) at most 1 mV, a charging current that follows VDD so that f_TRI
+       moves less than 3 %, and the model sweeping every term against VDD.
+     - Row ``supply_change`` on transistors, and the triangle's supply bench. The
+       model's sweep is not built yet.
+   * - R9
+     - The integrator slews at 3 to 5 V/s, so start-up takes over 100 ms and recovery
+       from an open sensor about 240 ms.
+     - misleading figure
+     - VCTRL clamped just outside the triangle's span, and a boost of the first stage
+       at large input error.
+     - Row ``converts_from_powerup`` (60 ms from power-up at 50 kOhm). The recovery
+       runs from open and shorted sensors are not run yet.
+   * - R10
+     - A 760-period start-up run takes 22 to 43 minutes of CPU.
+     - misleading figure
+     - The start-up run is bounded at 60 ms, and the planted circuit fault aims at
+       the loop bench.
+     - The CPU time of each bench in the README, from the last sign-off run.
+   * - S1
+     - The SW-pin charge is a gain error of C_SW R_ref f_TRI, 0.25 % of reading per
+       pF. One pF of wiring added after trim moves every reading by 0.25 %.
+     - breaks a row
+     - Not fixed yet. A precharge of SW to a buffered VDD/2 as the switch opens
+       would take this charge off SNS, and the model must run over a stated range
+       of SW capacitance, including a change after trim.
+     - Listed in ``signoff/pending`` until the model and the precharge exist.
+   * - S2
+     - With the triangle locked to the clock, stepping the clock by 1/16 of a clock
+       per period between trim readings lets the triangle follow, so all sixteen
+       readings can share an error near one clock.
+     - breaks a row
+     - The trim readings spread the clock by about 1 %, and the model takes the
+       larger of the locked and free bounds.
+     - Not built yet (trim procedure and model), listed in ``signoff/pending``.
+   * - S3
+     - A simulated period of 200.5 us makes the ripple's error cancel between two
+       periods at every phase, while a chip at 200.0 us sees 0.28 %.
+     - breaks a row
+     - The ripple bench measures the settled triangle period and sets the ripple
+       period to it divided by the nearest whole number of cycles.
+     - Row ``supply_ripple`` (``benches/settled.py``, ripple).

@@ -1,0 +1,202 @@
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from homir import pwm
+from homir.ngspice import Session, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = ("homir_amp", "homir_twg", "homir")
+
+# Board parts, as in the bench's board: exact R_ref, C_L and thermistor.
+R_REF = 500e3
+C_LOAD = 10e-9
+
+# The Poincare section lies this long before a top turn, where the switch is off for
+# any duty below about 0.9 and no comparator is deciding.
+LEAD = 10e-6
+
+# Nodes that carry each slow state. SW follows SNS through the thermistor within a
+# microsecond, so it moves with it.
+SNS_NODES = re.compile(r"^(sns|sw)$")
+INTEGRATOR_START = ("xdut.vctrl", "xdut.xamp.stage2", "xdut.xamp.xrf.rb")
+INTEGRATOR_NODES = re.compile(r"^xdut\.(vctrl|xamp\.stage2|xamp\.xrf\.\w+)$")
+
+
+@dataclass
+class Board:
+    """The readout on its board: supply, sensor and, when asked, a square ripple on VDD."""
+
+    vdd: float
+    sensor: float
+    ripple: tuple = None  # (period, delay) of a 100 mV peak-to-peak square, 1 ns edges
+    step: float = 0.2e-6  # largest transient step
+
+    def sources(self):
+        if self.ripple:
+            period, delay = self.ripple
+            low, high = self.vdd - 0.05, self.vdd + 0.05
+            supply = f"VSUP vsup 0 PULSE({low} {high} {delay:.6g} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g})"
+        else:
+            supply = f"VSUP vsup 0 {self.vdd}"
+        return f"""
+* BOARD
+{supply}
+RSUP vsup vdd 1
+XDUT sns sw ibias pwm tri vdd 0 homir
+RREF vdd sns {R_REF:.6g}
+CL sns 0 {C_LOAD:.6g}
+RSEN sns sw {self.sensor:.6g}
+CSNS sns 0 3p
+CSW sw 0 3p
+IB vdd ibias 100n
+RIB vdd ibias 100meg
+CIB vdd ibias 1p
+CPWM pwm 0 20f
+CTRI tri 0 20f
+"""
+
+
+def cell_files():
+    """The leaf cells come from the sign-off netlist; their parents are the project's own files."""
+    return [os.environ["SIGNOFF_NETLIST"]] + [str(ROOT / "spice" / f"{name}.spice") for name in PARENTS]
+
+
+def deck(board, initial, stop, save):
+    lines = ["* homir settled loop", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+    lines += [f'.include "{path}"' for path in cell_files()]
+
+    # The shooting search differentiates runs a few millivolts apart, and at the
+    # default tolerance the duty of such runs scatters by 1e-4.
+    lines.append(".option reltol=1e-5")
+    lines.append(board.sources())
+    lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(initial.items())]
+    lines.append(f".tran {board.step / 2:.6g} {stop:.6g} 0 {board.step:.6g}")
+    lines += [".save " + " ".join(save), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Record:
+    """One run: the duty over its whole periods and the whole circuit's state at its section."""
+
+    reading: pwm.PulseReading
+    state: dict
+    supply_current: float  # A, mean over the periods
+    time: float = 0.0
+
+
+@dataclass
+class Runner:
+    """Simulates the readout from a full set of node voltages, period by period.
+
+    A run starts at a section, LEAD before a top turn, and ends at the section before
+    the top turn that closes its last whole period. The slow states are V(SNS) and the
+    integrator's output V(VCTRL) at the section.
+    """
+
+    board: Board
+    folder: Path
+    session: Session = None
+    anchor: dict = field(default_factory=dict)
+    searched: int = 0  # records before the search began
+    period: float = 200e-6
+    count: int = 0
+    log: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.folder = Path(self.folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if self.session is None:
+            self.session = Session(self.folder / "ngspice.log")
+            for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+                self.session.command(setting)
+
+    def simulate(self, initial, periods, margin):
+        self.count += 1
+        stop = LEAD + periods * self.period * margin + 4 * LEAD
+        path = self.folder / f"run{self.count}.sp"
+        save = ["all"]
+        path.write_text(deck(self.board, initial, stop, save))
+        self.session.run(path)
+        time = self.session.vector("time")
+        threshold = self.board.vdd / 2
+        reading = pwm.duty(time, self.session.vector("xdut.ph"), self.session.vector("tri"), threshold, periods)
+        self.period = float(np.mean(reading.lengths))
+        section = reading.starts[-1] - LEAD
+        state = {name: float(np.interp(section, time, self.session.vector(name)))
+                 for name in self.session.names() if "#" not in name and name != "time"}
+        window = (time >= reading.starts[0]) & (time <= reading.starts[-1])
+        current = -np.trapezoid(self.session.vector("vsup#branch")[window], time[window]) / (reading.starts[-1] - reading.starts[0])
+        record = Record(reading, state, float(current), float(time[-1]))
+        self.log.append(record)
+        return record
+
+    def start(self, vctrl, periods=4, centring=2):
+        """Pre-roll from an operating point with the triangle held under its bottom threshold.
+
+        The operating point leaves the Miller node wherever the open loop's DC gain puts it,
+        so the slow states are put back on the ideal balance after each pre-roll run, until
+        the amplifier's inner nodes sit near their own balance too.
+        """
+        vdd = self.board.vdd
+        initial = {"sns": vdd / 2, "sw": vdd / 2, "xdut.triv": vdd / 4 - 0.1}
+        initial |= dict.fromkeys(INTEGRATOR_START, vctrl)
+        record = self.simulate(initial, periods, margin=1.6)
+        for _ in range(centring):
+            self.anchor = record.state
+            self(np.array([self.anchor["xdut.va"], vctrl]), periods)
+            record = self.log[-1]
+        self.anchor = record.state
+        self.searched = len(self.log)
+        return record
+
+    def slow(self, state):
+        return np.array([state["sns"], state["xdut.vctrl"]])
+
+    def shifted(self, target):
+        """A full state for the target, from the recorded section whose slow states lie nearest.
+
+        Every node is moved along the slow manifold, the plane on which the sections of
+        the search's runs lie once their fast nodes have settled. Moving only the two slow
+        nodes would leave the amplifier's slower inner nodes (the mirror, near 0.5 ms)
+        where another balance put them, and their relaxation then shifts the integrator
+        differently in each run.
+        """
+        sections = [record.state for record in self.log[self.searched:]] or [self.anchor]
+        base = min(sections, key=lambda state: np.sum((self.slow(state) - target) ** 2))
+        delta = target - self.slow(base)
+        slope = self.manifold()
+        return {name: volts + slope.get(name, np.zeros(2)) @ delta for name, volts in base.items()}
+
+    def manifold(self):
+        """d(node)/d(slow states) fitted to the search's sections, or the two slow node groups alone."""
+        sections = [record.state for record in self.log[self.searched:]]
+        if len(sections) >= 3:
+            slow = np.array([self.slow(state) for state in sections])
+            design = np.column_stack([np.ones(len(sections)), slow - slow.mean(axis=0)])
+            if np.linalg.cond(design) < 1e6:
+                names = list(sections[0])
+                nodes = np.array([[state[name] for name in names] for state in sections])
+                fit = np.linalg.lstsq(design, nodes, rcond=None)[0]
+                return dict(zip(names, fit[1:].T))
+        return {name: np.array([1.0, 0.0]) if SNS_NODES.match(name) else np.array([0.0, 1.0])
+                for name in self.anchor if SNS_NODES.match(name) or INTEGRATOR_NODES.match(name)}
+
+    def __call__(self, target, periods):
+        target = np.asarray(target, dtype=float)
+        record = self.simulate(self.shifted(target), periods, margin=1.15)
+        end = self.slow(record.state)
+        print(f"* run {self.count}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> {end[1]:.6f} V, "
+              f"duty {record.reading.duty:.7f} over {periods} periods", flush=True)
+        return end, record.reading.duty
+
+
+def environment_vdd(name="SIGNOFF_VDD"):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{name} is not set to a number") from error

@@ -1,0 +1,92 @@
+* homir_twg
+.subckt homir_twg VHI VLO TRIV TRI NBIAS PBIAS VDD VSS
+
+* CURRENT REFERENCE
+* The loop holds VLO across 5 MOhm, so the current is VDD/(4 R) and f_TRI = 1/(4 R C_OSC).
+* about 50 nA tail, lvt pair in its own well to work at VLO
+XOT ota_tail PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOA ota_a sense ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOB ota_b VLO ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XONA ota_a ota_a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONB ota_b ota_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONC ota_c ota_a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOPC ota_c ota_c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOPO ref_gate ota_c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XONO ref_gate ota_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dominant pole of the reference loop
+XCC ref_gate VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* follower, wide enough to stay near weak inversion at 90 nA
+XMF ref_d ref_gate sense VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* five 1 MOhm segments
+XR1 sense ref_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR2 ref_r1 ref_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR3 ref_r2 ref_r3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR4 ref_r3 ref_r4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR5 ref_r4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+
+* CURRENT MIRRORS
+* long lvt and nfet for matching of the up and down currents, and headroom at ss_cold
+XPR ref_d ref_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUP TRIV ref_d up_top VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDN dn_ref ref_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDN dn_ref dn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNUP TRIV dn_ref dn_bot VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SWITCHES
+* In the sources, so that each sees a full gate drive whatever TRIV is. Sized to drop
+* about a millivolt at most at 90 nA.
+XSUP up_top fall VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDN dn_bot fall VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OSCILLATOR CAPACITOR
+* 9.9 pF, the last plate trimmed for 5 kHz at tt
+XCOSC1 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCOSC2 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCOSC3 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCOSC4 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCOSC5 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCOSC6 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=23.3
+
+* THRESHOLD COMPARATORS
+XHI TRIV VHI above NBIAS PBIAS VDD VSS homir_comp
+XLO VLO TRIV below NBIAS PBIAS VDD VSS homir_comp
+
+* SR LATCH
+* NOR pair, set while TRIV is below VLO and reset while above VHI
+* minimum logic, lvt pull-ups for drive at 1.62 V
+XLP1 q_pu above VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLP2 rise qb q_pu VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLN1 rise above VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLN2 rise qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLP3 qb_pu below VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLP4 qb rise qb_pu VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLN3 qb below VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLN4 qb rise VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* DRIVERS
+* fall is low while TRIV rises and drives both switches
+* the TRI stage doubled for 20 fF and the counter
+XDP1 fall rise VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDN1 fall rise VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP2 TRI fall VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XDN2 TRI fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wire load
+CW1 ota_tail VSS 3f
+CW2 ota_a VSS 3f
+CW3 ota_b VSS 3f
+CW4 ota_c VSS 3f
+CW5 ref_gate VSS 3f
+CW6 sense VSS 3f
+CW7 ref_d VSS 3f
+CW8 dn_ref VSS 3f
+CW9 up_top VSS 3f
+CW10 dn_bot VSS 3f
+CW11 TRIV VSS 10f
+CW12 above VSS 3f
+CW13 below VSS 3f
+CW14 rise VSS 3f
+CW15 qb VSS 3f
+CW16 fall VSS 3f
+CW17 TRI VSS 3f
+.ends homir_twg
