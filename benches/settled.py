@@ -28,12 +28,9 @@ def settled(board, name, offset=0.0):
     runner = Runner(board, folder(name))
     duty = board.sensor / R_REF
     vdd = board.vdd
-    vctrl = vdd / 4 + duty * vdd / 2
-    runner.start(vctrl)
-
-    # The search starts from the ideal balance, SNS at VA and VCTRL at the duty R_sen/R_ref.
-    start = np.array([runner.anchor["xdut.va"], vctrl]) * (1 + offset)
-    result = settle(runner, start, STEP, PERIODS)
+    # The search starts near the ideal balance, SNS at VA and VCTRL at the duty R_sen/R_ref.
+    runner.start(vdd / 4 + duty * vdd / 2, scale=1 + offset)
+    result = settle(runner, runner.slow(runner.anchor), STEP, PERIODS)
     print(f"* {name}: {result.runs} search runs, last update {result.change * 100:.5f} % of reading, "
           f"window agreement {result.agreement * 100:.5f} %, multipliers {np.round(result.multipliers, 4).tolist()}")
     return runner, result

@@ -29,8 +29,8 @@ CPWM pwm 0 20f
 CTRI tri 0 20f
 
 * RUN
-* the last 3 ms hold the ten periods that are measured
-.tran 0.25u 60m 57m 0.5u
+* the last 10 ms hold the periods that are measured and the twenty before them
+.tran 0.25u 60m 50m 0.5u
 .save v(xdut.ph) v(tri)
 .control
 set num_threads=1

@@ -135,20 +135,21 @@ class Runner:
         self.log.append(record)
         return record
 
-    def start(self, vctrl, periods=4, centring=2):
+    def start(self, vctrl, scale=1.0, periods=4, centring=2):
         """Pre-roll from an operating point with the triangle held under its bottom threshold.
 
         The operating point leaves the Miller node wherever the open loop's DC gain puts it,
-        so the slow states are put back on the ideal balance after each pre-roll run, until
-        the amplifier's inner nodes sit near their own balance too.
+        so the slow states are put back on their start (SNS at VA and VCTRL as given, both
+        scaled) after each pre-roll run, until the amplifier's inner nodes sit near a
+        balance of their own too.
         """
         vdd = self.board.vdd
-        initial = {"sns": vdd / 2, "sw": vdd / 2, "xdut.triv": vdd / 4 - 0.1}
-        initial |= dict.fromkeys(INTEGRATOR_START, vctrl)
+        initial = {"sns": vdd / 2 * scale, "sw": vdd / 2 * scale, "xdut.triv": vdd / 4 - 0.1}
+        initial |= dict.fromkeys(INTEGRATOR_START, vctrl * scale)
         record = self.simulate(initial, periods, margin=1.6)
         for _ in range(centring):
             self.anchor = record.state
-            self(np.array([self.anchor["xdut.va"], vctrl]), periods)
+            self(np.array([self.anchor["xdut.va"], vctrl]) * scale, periods)
             record = self.log[-1]
         self.anchor = record.state
         self.searched = len(self.log)

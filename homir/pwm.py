@@ -21,7 +21,8 @@ def duty(time, gate, direction, threshold, periods=None):
     """D = sum(t_on) / sum(T) over whole triangle periods from top turn to top turn.
 
     A top turn is a falling crossing of direction. The gate must be off at every
-    top turn unless it stays on for the whole period (duty 1).
+    top turn unless it stays on for the whole period (duty 1), and no period may be
+    shorter than half the median, which would be a runt on the direction signal.
     """
     time, gate, direction = _checked(time, gate, direction, threshold)
 
@@ -36,6 +37,12 @@ def duty(time, gate, direction, threshold, periods=None):
     periods = int(periods)
     if periods < 1 or available < periods:
         raise WaveformError(f"{available} whole periods after the first top turn, {periods} needed")
+    if available > 1:
+        spans = np.diff(turns)
+        if spans.min() < 0.5 * np.median(spans):
+            runt = turns[np.argmin(spans)]
+            raise WaveformError(f"direction has a runt at {runt:.6g} s: a period of {spans.min():.3g} s "
+                                f"against a median of {np.median(spans):.3g} s")
     starts = turns[: periods + 1]
 
     intervals = _on_intervals(time, gate, threshold)

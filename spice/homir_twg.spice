@@ -48,8 +48,29 @@ XCOSC5 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCOSC6 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=23.3
 
 * THRESHOLD COMPARATORS
-XHI TRIV VHI above NBIAS PBIAS VDD VSS homir_comp
-XLO VLO TRIV below NBIAS PBIAS VDD VSS homir_comp
+XHI TRIV VHI above_slow NBIAS PBIAS VDD VSS homir_comp
+XLO VLO TRIV below_slow NBIAS PBIAS VDD VSS homir_comp
+
+* SCHMITT INPUTS
+* The comparators' edges take hundreds of ns near the threshold. Fed straight into the
+* latch they held it metastable at the turns, which jittered the period by 0.2 us and
+* now and then gave a runt on TRI. Inverting Schmitt triggers, then inverters.
+XSHP1 above_p1 above_slow VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSHP2 above_n above_slow above_p1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSHN2 above_n above_slow above_n1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSHN1 above_n1 above_slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSHP3 above_p1 above_n VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSHN3 above_n1 above_n VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSHP4 above above_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSHN4 above above_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSLP1 below_p1 below_slow VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLP2 below_n below_slow below_p1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLN2 below_n below_slow below_n1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSLN1 below_n1 below_slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSLP3 below_p1 below_n VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSLN3 below_n1 below_n VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSLP4 below below_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLN4 below below_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SR LATCH
 * NOR pair, set while TRIV is below VLO and reset while above VHI
@@ -85,6 +106,10 @@ CW10 dn_bot VSS 3f
 CW11 TRIV VSS 10f
 CW12 above VSS 3f
 CW13 below VSS 3f
+CW18 above_slow VSS 3f
+CW19 below_slow VSS 3f
+CW20 above_n VSS 2f
+CW21 below_n VSS 2f
 CW14 rise VSS 3f
 CW15 qb VSS 3f
 CW16 fall VSS 3f

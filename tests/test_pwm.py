@@ -156,6 +156,15 @@ def test_rising_direction_edge_on_a_locked_loop_raises():
         duty(time, gate, VDD - direction, THRESHOLD)
 
 
+def test_runt_on_direction_raises():
+    time, gate, direction, starts, periods = record(0.4)
+    # a 0.2 us low-high runt just after the fifth top turn, as a metastable latch gives
+    runt = (time > starts[5] + 1e-6) & (time < starts[5] + 1.2e-6)
+    direction = np.where(runt, VDD, direction)
+    with pytest.raises(WaveformError, match="runt"):
+        duty(time, gate, direction, THRESHOLD)
+
+
 def test_inverted_gate_raises():
     time, gate, direction, _, _ = record(0.3)
     with pytest.raises(WaveformError):

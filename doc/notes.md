@@ -10,6 +10,22 @@ Each entry is a failure met while building the readout, with its cause and the f
 - A pfet switch in the drain of the up mirror (source near VLO) had no gate drive at ss_cold. The switches sit in the mirror sources.
 - At ss_cold the tap filter capacitors drew their charge from the taps at power-up, so VLO came up at 0.235 V instead of 0.405 V and the oscillator ran at 2.6 kHz. A copy of each filter returned to VDD now delivers the same charge, and VLO is within 5.5 mV of its level 2 ms after power-up.
 
+- The threshold comparators' outputs cross the latch's threshold slowly (hundreds of ns near a turn), and the latch sat metastable long enough to jitter the period by 0.2 us and now and then to put a runt on TRI, which the pulse-width extractor then read as an extra top turn. Inverting Schmitt triggers now sit between each comparator and the latch, and one more at the driver's input. The extractor rejects a period shorter than half the median as a runt.
+- With ngspice's trapezoidal integration and a 0.2 us step limit, the latch still rang numerically at some turns at 1.62 V, giving runts on TRI in the generator's own bench and turn times that moved by one step between nearly equal runs. Gear integration, set for every run, removed both, where a 0.05 us step limit did too at four times the CPU time.
+
+## Error amplifier
+
+- The first cut measured 58 uV of input noise from 0.1 to 40 Hz. Its second-stage load was mirrored from NBIAS, which carried the bias cell's 1/f noise to the output, where the gain is lowest. The load is now 9 MOhm of poly to VDD, and the noise is 16 uV at tt.
+- The DC gain then fell to 64 dB, because the divided units had too little output resistance. They became stacked units and then real cascodes, and A0 is 101 dB at tt.
+- A 1 MHz supply ripple was rectified by a weakly inverted pfet second stage and moved the output by millivolts within microseconds. The second stage is an nfet referred to VSS, with its load to VDD.
+- ngspice's default gmin of 1e-12 S across every junction faked 0.2 to 1.2 mV of offset that moved with the supply and the temperature, because the Miller and mirror nodes carry only 0.5 nA. Every run sets gmin to 1e-15 S.
+- An nfet self-cascode with a short top device never brought the lower devices into saturation. A separately biased cascode replaced it.
+- `set rndseed` in `.spiceinit` does not fix the kit's mismatch draws, while `.option seed=N` does.
+- The w=1 l=4 detector units of the boost carry about 0.6 of the current that their width over length implies, so the first boost gave only 24 V/s. Its output devices were raised to m=4, for about 41 V/s.
+- The first clamp levels sat only 1 to 12 mV outside the taps. The tap-side devices were widened to a 16:1 ratio, and the clamps now hold VCTRL 40 to 50 mV outside the triangle.
+
 ## Settled-loop benches
 
 - The first shooting search diverged. Its pre-roll started from an operating point with VCTRL held by an initial condition, but the Miller node sat where the input error put it, so VCTRL jumped away when released and the loop spent the pre-roll clamped. The finite-difference Jacobian of a clamped loop is meaningless, and Newton stepped SNS to 2.2 V. The pre-roll now only brings the fast nodes to their levels, and the search starts from the ideal balance (SNS at VA, VCTRL at the duty R_sen/R_ref), with the integrator moved by shifting the nodes on the output side of the Miller capacitor.
+- The second search converged in noise. At the default reltol of 1e-4 two runs a few millivolts apart differed in duty by about 1e-4 at random, so the finite-difference Jacobian was wrong and Broyden wandered. The settled-loop decks run at reltol 1e-5, where a 0.5 mV and a 2 mV step give responses in proportion.
+- A search that moved only SNS and VCTRL between runs reported a settled duty that drifted by 0.02 % per ten periods when the run was continued. The amplifier's mirror node (0.45 nA into several pF, near 0.5 ms) was carried over from another balance in each run, and its relaxation shifted the integrator differently every time. Each run now starts from the nearest recorded section with every node moved along the slow manifold, the plane fitted to the search's sections. A 40-period continuation from the settled state at tt then held its duty within 1e-6.
