@@ -12,7 +12,7 @@ from homir.figures import relative_change, worst_shift  # noqa: E402
 from homir.settle import settle  # noqa: E402
 
 SENSOR = 200e3
-PERIODS = 10  # periods of one search run
+PERIODS = 20  # periods of one search run
 STEP = (2e-3, 2e-3)  # V, finite-difference steps on SNS and VCTRL
 SPREAD = 0.01  # the convert bench starts 1 % above and 1 % below
 RIPPLE_PHASES = (0.0, 0.25, 0.5, 0.75)  # of a ripple cycle
@@ -44,15 +44,20 @@ def report(name, result):
 
 
 def convert(vdd):
-    results = []
+    _, result = settled(Board(vdd, SENSOR), "settle")
+    report("settled", result)
+    print(f"duty = {result.duty:.8f}")
+    print(f"duty_ratio = {result.duty * R_REF / SENSOR:.8f}")
+
+
+def settling(vdd):
+    """The same settled duty from starts 1 % above and 1 % below the ideal balance."""
+    duties = []
     for sign, name in ((+1, "above"), (-1, "below")):
         _, result = settled(Board(vdd, SENSOR), name, sign * SPREAD)
         report(name, result)
-        results.append(result.duty)
-    duty = float(np.mean(results))
-    print(f"duty = {duty:.8f}")
-    print(f"duty_ratio = {duty * R_REF / SENSOR:.8f}")
-    print(f"start_spread_pct = {relative_change(*results) * 100:.6f}")
+        duties.append(result.duty)
+    print(f"start_spread_pct = {relative_change(*duties) * 100:.6f}")
 
 
 def supply(low, high):
@@ -97,11 +102,13 @@ def power(vdd):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("convert", "supply", "ripple", "power"))
+    parser.add_argument("bench", choices=("convert", "settling", "supply", "ripple", "power"))
     bench = parser.parse_args().bench
     vdd = environment_vdd()
     if bench == "convert":
         convert(vdd)
+    elif bench == "settling":
+        settling(vdd)
     elif bench == "supply":
         supply(environment_vdd("SIGNOFF_VDD_LO"), environment_vdd("SIGNOFF_VDD_HI"))
     elif bench == "ripple":

@@ -50,7 +50,7 @@ covers a case is not built yet, the row says so and the case is listed in
        moves the duty by less than 0.005 %, and a following ten-period window must
        agree within 0.01 %.
      - ``tests/test_settle.py`` (a zero-drift start that must not stop), and the
-       row ``settling_agreement`` (starts 1 % above and below agree within 0.02 %).
+       row ``settling_agreement`` (the settling bench, starts 1 % above and below agree within 0.02 %).
    * - R5
      - With 2 mV of ripple on VCTRL and 1 mV on the taps, a 200 us period of exactly
        200 ripple cycles shifts the code by 0.5 to 0.9 %.

@@ -135,22 +135,30 @@ class Runner:
         self.log.append(record)
         return record
 
-    def start(self, vctrl, scale=1.0, periods=4, centring=2):
+    def start(self, vctrl, scale=1.0, periods=4, centring=(2, 8), quiet=20e-6):
         """Pre-roll from an operating point with the triangle held under its bottom threshold.
 
         The operating point leaves the Miller node wherever the open loop's DC gain puts it,
         so the slow states are put back on their start (SNS at VA and VCTRL as given, both
-        scaled) after each pre-roll run, until the amplifier's inner nodes sit near a
-        balance of their own too.
+        scaled) after each pre-roll run. This goes on for at least the first count of runs
+        and at most the second, until no other node moves by more than quiet between two
+        sections. At ss_cold the divider's taps, charged by the comparators' kickback
+        through diodes carrying 0.1 nA, take several milliseconds to settle this way.
         """
         vdd = self.board.vdd
         initial = {"sns": vdd / 2 * scale, "sw": vdd / 2 * scale, "xdut.triv": vdd / 4 - 0.1}
         initial |= dict.fromkeys(INTEGRATOR_START, vctrl * scale)
         record = self.simulate(initial, periods, margin=1.6)
-        for _ in range(centring):
-            self.anchor = record.state
-            self(np.array([self.anchor["xdut.va"], vctrl]) * scale, periods)
-            record = self.log[-1]
+        least, most = centring
+        for count in range(most):
+            target = np.array([record.state["xdut.va"], vctrl]) * scale
+            previous = record.state
+            record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods, 1.15)
+            change = max(abs(record.state[name] - previous[name]) for name in previous
+                         if not (SNS_NODES.match(name) or INTEGRATOR_NODES.match(name)))
+            print(f"* centring run {self.count}: largest change of a fast node {change * 1e6:.1f} uV", flush=True)
+            if count + 1 >= least and change < quiet:
+                break
         self.anchor = record.state
         self.searched = len(self.log)
         return record
@@ -169,9 +177,7 @@ class Runner:
         """
         sections = [record.state for record in self.log[self.searched:]] or [self.anchor]
         base = min(sections, key=lambda state: np.sum((self.slow(state) - target) ** 2))
-        delta = target - self.slow(base)
-        slope = self.manifold()
-        return {name: volts + slope.get(name, np.zeros(2)) @ delta for name, volts in base.items()}
+        return moved(base, target - self.slow(base), self.manifold())
 
     def manifold(self):
         """d(node)/d(slow states) fitted to the search's sections, or the two slow node groups alone."""
@@ -184,8 +190,7 @@ class Runner:
                 nodes = np.array([[state[name] for name in names] for state in sections])
                 fit = np.linalg.lstsq(design, nodes, rcond=None)[0]
                 return dict(zip(names, fit[1:].T))
-        return {name: np.array([1.0, 0.0]) if SNS_NODES.match(name) else np.array([0.0, 1.0])
-                for name in self.anchor if SNS_NODES.match(name) or INTEGRATOR_NODES.match(name)}
+        return simple_slope(self.anchor)
 
     def __call__(self, target, periods):
         target = np.asarray(target, dtype=float)
@@ -194,6 +199,17 @@ class Runner:
         print(f"* run {self.count}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> {end[1]:.6f} V, "
               f"duty {record.reading.duty:.7f} over {periods} periods", flush=True)
         return end, record.reading.duty
+
+
+def simple_slope(state):
+    """Each slow state moves its own nodes only."""
+    return {name: np.array([1.0, 0.0]) if SNS_NODES.match(name) else np.array([0.0, 1.0])
+            for name in state if SNS_NODES.match(name) or INTEGRATOR_NODES.match(name)}
+
+
+def moved(state, delta, slope):
+    """The state with every node moved by its slope times the change of the slow states."""
+    return {name: volts + slope.get(name, np.zeros(2)) @ delta for name, volts in state.items()}
 
 
 def environment_vdd(name="SIGNOFF_VDD"):
