@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ from homir.figures import relative_change, worst_shift  # noqa: E402
 from homir.settle import settle  # noqa: E402
 
 SENSOR = 200e3
-PERIODS = 20  # periods of one search run
+PERIODS = 10  # periods of one search run
 STEP = (2e-3, 2e-3)  # V, finite-difference steps on SNS and VCTRL
 SPREAD = 0.01  # the convert bench starts 1 % above and 1 % below
 RIPPLE_PHASES = (0.0, 0.25, 0.5, 0.75)  # of a ripple cycle
@@ -36,6 +37,17 @@ def settled(board, name, offset=0.0):
     return runner, result
 
 
+def settled_duty(vdd, name, offset=0.0):
+    return settled(Board(vdd, SENSOR), name, offset)[1]
+
+
+def in_parallel(cases):
+    """Two searches at once, each in a process of its own with one ngspice thread."""
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(cases)) as pool:
+        futures = {name: pool.submit(settled_duty, vdd, name, offset) for name, vdd, offset in cases}
+        return {name: future.result() for name, future in futures.items()}
+
+
 def report(name, result):
     print(f"{name}_duty = {result.duty:.8f}")
     print(f"{name}_search_runs = {result.runs}")
@@ -52,21 +64,17 @@ def convert(vdd):
 
 def settling(vdd):
     """The same settled duty from starts 1 % above and 1 % below the ideal balance."""
-    duties = []
-    for sign, name in ((+1, "above"), (-1, "below")):
-        _, result = settled(Board(vdd, SENSOR), name, sign * SPREAD)
+    results = in_parallel([("above", vdd, SPREAD), ("below", vdd, -SPREAD)])
+    for name, result in results.items():
         report(name, result)
-        duties.append(result.duty)
-    print(f"start_spread_pct = {relative_change(*duties) * 100:.6f}")
+    print(f"start_spread_pct = {relative_change(results['above'].duty, results['below'].duty) * 100:.6f}")
 
 
 def supply(low, high):
-    duties = {}
-    for name, vdd in (("low", low), ("high", high)):
-        _, result = settled(Board(vdd, SENSOR), name)
+    results = in_parallel([("low", low, 0.0), ("high", high, 0.0)])
+    for name, result in results.items():
         report(name, result)
-        duties[name] = result.duty
-    print(f"code_change_pct = {relative_change(duties['low'], duties['high']) * 100:.6f}")
+    print(f"code_change_pct = {relative_change(results['low'].duty, results['high'].duty) * 100:.6f}")
 
 
 def ripple(vdd):

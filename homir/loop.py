@@ -156,7 +156,7 @@ class Runner:
             record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods, 1.15)
             change = max(abs(record.state[name] - previous[name]) for name in previous
                          if not (SNS_NODES.match(name) or INTEGRATOR_NODES.match(name)))
-            print(f"* centring run {self.count}: largest change of a fast node {change * 1e6:.1f} uV", flush=True)
+            print(f"* {self.folder.name} centring run {self.count}: largest change of a fast node {change * 1e6:.1f} uV", flush=True)
             if count + 1 >= least and change < quiet:
                 break
         self.anchor = record.state
@@ -196,7 +196,7 @@ class Runner:
         target = np.asarray(target, dtype=float)
         record = self.simulate(self.shifted(target), periods, margin=1.15)
         end = self.slow(record.state)
-        print(f"* run {self.count}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> {end[1]:.6f} V, "
+        print(f"* {self.folder.name} run {self.count}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> {end[1]:.6f} V, "
               f"duty {record.reading.duty:.7f} over {periods} periods", flush=True)
         return end, record.reading.duty
 
