@@ -6,14 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from homir import pwm
+from homir.loopgain import C_LOAD, R_REF
 from homir.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("homir_amp", "homir_twg", "homir")
-
-# Board parts, as in the bench's board: exact R_ref, C_L and thermistor.
-R_REF = 500e3
-C_LOAD = 10e-9
 
 # The Poincare section lies this long before a top turn, where the switch is off for
 # any duty below about 0.9 and no comparator is deciding.
@@ -65,17 +62,18 @@ def cell_files():
     return [os.environ["SIGNOFF_NETLIST"]] + [str(ROOT / "spice" / f"{name}.spice") for name in PARENTS]
 
 
-def deck(board, initial, stop, save):
+def deck(board, initial, stop):
     lines = ["* homir settled loop", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
     lines += [f'.include "{path}"' for path in cell_files()]
 
-    # The shooting search differentiates runs a few millivolts apart, and at the
-    # default tolerance the duty of such runs scatters by 1e-4.
-    lines.append(".option reltol=1e-5")
+    # The shooting search differentiates runs a few millivolts apart. At the default
+    # tolerances the duty of such runs scatters by 1e-4, and at ss_cold the triangle's
+    # turns jitter by 0.2 us, since the comparators there carry sub-nA currents.
+    lines.append(".option reltol=1e-5 chgtol=1e-17")
     lines.append(board.sources())
     lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(initial.items())]
     lines.append(f".tran {board.step / 2:.6g} {stop:.6g} 0 {board.step:.6g}")
-    lines += [".save " + " ".join(save), ".end"]
+    lines += [".save all", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -86,7 +84,6 @@ class Record:
     reading: pwm.PulseReading
     state: dict
     supply_current: float  # A, mean over the periods
-    time: float = 0.0
 
 
 @dataclass
@@ -119,8 +116,7 @@ class Runner:
         self.count += 1
         stop = LEAD + periods * self.period * margin + 4 * LEAD
         path = self.folder / f"run{self.count}.sp"
-        save = ["all"]
-        path.write_text(deck(self.board, initial, stop, save))
+        path.write_text(deck(self.board, initial, stop))
         self.session.run(path)
         time = self.session.vector("time")
         threshold = self.board.vdd / 2
@@ -131,7 +127,7 @@ class Runner:
                  for name in self.session.names() if "#" not in name and name != "time"}
         window = (time >= reading.starts[0]) & (time <= reading.starts[-1])
         current = -np.trapezoid(self.session.vector("vsup#branch")[window], time[window]) / (reading.starts[-1] - reading.starts[0])
-        record = Record(reading, state, float(current), float(time[-1]))
+        record = Record(reading, state, float(current))
         self.log.append(record)
         return record
 

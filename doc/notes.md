@@ -29,5 +29,5 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The first shooting search diverged. Its pre-roll started from an operating point with VCTRL held by an initial condition, but the Miller node sat where the input error put it, so VCTRL jumped away when released and the loop spent the pre-roll clamped. The finite-difference Jacobian of a clamped loop is meaningless, and Newton stepped SNS to 2.2 V. The pre-roll now only brings the fast nodes to their levels, and the search starts from the ideal balance (SNS at VA, VCTRL at the duty R_sen/R_ref), with the integrator moved by shifting the nodes on the output side of the Miller capacitor.
 - The second search converged in noise. At the default reltol of 1e-4 two runs a few millivolts apart differed in duty by about 1e-4 at random, so the finite-difference Jacobian was wrong and Broyden wandered. The settled-loop decks run at reltol 1e-5, where a 0.5 mV and a 2 mV step give responses in proportion.
 - A search that moved only SNS and VCTRL between runs reported a settled duty that drifted by 0.02 % per ten periods when the run was continued. The amplifier's mirror node (0.45 nA into several pF, near 0.5 ms) was carried over from another balance in each run, and its relaxation shifted the integrator differently every time. Each run now starts from the nearest recorded section with every node moved along the slow manifold, the plane fitted to the search's sections. A 40-period continuation from the settled state at tt then held its duty within 1e-6.
-- At ss_cold the same search wandered, with the section's SNS moving by 0.3 mV between runs that started 0.2 mV apart. The triangle generator alone showed the cause: its period jittered by 0.2 us from one period to the next, at random, because ngspice's default abstol of 1 pA is coarse against the nA and sub-nA currents of the comparators and the divider there. With abstol 1e-15 A and chgtol 1e-17 C the period only trends as the taps settle. Every run now uses them, at about twice the CPU time.
+- At ss_cold the same search wandered, with the section's SNS moving by 0.3 mV between runs that started 0.2 mV apart. The triangle generator alone showed the cause: its period jittered by 0.2 us from one period to the next, at random, because ngspice's default tolerances are coarse against the nA and sub-nA currents of the comparators and the divider there. A charge tolerance (chgtol) of 1e-17 C alone removed the jitter, so that the period only trends as the taps settle, at about 1.4 times the CPU time. The settled-loop decks set it, where abstol of 1e-14 A did not help and abstol of 1e-15 A with it doubled the time.
 - At ss_cold the divider's taps are charged by the comparators' kickback through diodes carrying 0.1 nA and settle over several milliseconds, so a settled state built on taps from the operating point drifted in the search's window. The pre-roll now repeats, re-centred each time, until no node outside the two slow states moves by more than 20 uV between sections, which took four to five runs of four periods.
