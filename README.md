@@ -51,7 +51,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 The settled-loop benches (convert, settling, supply, ripple, power) do not wait for the loop, whose slow mode has a time constant near 15 ms at 200 kOhm. They find its periodic steady state by Newton shooting on SNS and VCTRL (`homir/settle.py`, driven through ngspice's shared library by `homir/loop.py`). Each run starts from a full set of node voltages at a section 10 us before a top turn, with every node moved along the slow manifold fitted to earlier sections. The search stops when an update moves the duty by less than 0.005 %, and a following ten-period window must agree within 0.01 %. It takes at most eight runs after a pre-roll and fails when it does not converge. The settling bench starts it 1 % above and 1 % below the ideal balance and compares the two results.
 
-Every run uses Gear integration, gmin of 1e-15 S and, in the settled-loop benches, reltol of 1e-5. The reasons are in `doc/notes.md`.
+Every run uses Gear integration and a gmin of 1e-15 S, and the settled-loop benches also set reltol to 1e-5 and chgtol to 1e-17 C. The reasons are in `doc/notes.md`.
 
 The tests use numpy, scipy and pytest, and `doc/plots.py` uses matplotlib. Every package named by the specification is served by the registries here, so none is replaced.
 
