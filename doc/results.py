@@ -66,10 +66,7 @@ def _margin(row, value):
 
 
 def timing(folder):
-    """Markdown rows of each bench run's time, from the first and last file written in its folder.
-
-    Every ngspice run here is single-threaded, so the time is also its CPU time.
-    """
+    """Markdown rows of each bench run's wall time, from the first and last file written in its folder."""
     lines = ["| Bench | Corner | Minutes |", "|---|---|---|"]
     for run in sorted(path for path in folder.glob("*/*") if path.is_dir()):
         stamps = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
@@ -108,7 +105,9 @@ def main():
     if START not in text or END not in text:
         raise SystemExit(f"{arguments.readme} has no results markers")
     if arguments.timing:
-        body += "\n\nTime of each bench run, one ngspice thread each:\n\n" + timing(arguments.timing)
+        body += ("\n\nWall time of each bench run. Every ngspice run is single-threaded, so this is also its CPU time,"
+                 " except that the supply and settling benches run their two searches side by side, and the machine"
+                 " ran eight such jobs at once:\n\n" + timing(arguments.timing))
     block = f"{START}\nFrom `{arguments.run}`.\n\n{body}\n{END}"
     arguments.readme.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S))
 

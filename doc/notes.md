@@ -31,3 +31,5 @@ Each entry is a failure met while building the readout, with its cause and the f
 - A search that moved only SNS and VCTRL between runs reported a settled duty that drifted by 0.02 % per ten periods when the run was continued. The amplifier's mirror node (0.45 nA into several pF, near 0.5 ms) was carried over from another balance in each run, and its relaxation shifted the integrator differently every time. Each run now starts from the nearest recorded section with every node moved along the slow manifold, the plane fitted to the search's sections. A 40-period continuation from the settled state at tt then held its duty within 1e-6.
 - At ss_cold the same search wandered, with the section's SNS moving by 0.3 mV between runs that started 0.2 mV apart. The triangle generator alone showed the cause: its period jittered by 0.2 us from one period to the next, at random, because ngspice's default tolerances are coarse against the nA and sub-nA currents of the comparators and the divider there. A charge tolerance (chgtol) of 1e-17 C alone removed the jitter, so that the period only trends as the taps settle, at about 1.4 times the CPU time. The settled-loop decks set it, where abstol of 1e-14 A did not help and abstol of 1e-15 A with it doubled the time.
 - At ss_cold the divider's taps are charged by the comparators' kickback through diodes carrying 0.1 nA and settle over several milliseconds, so a settled state built on taps from the operating point drifted in the search's window. The pre-roll now repeats, re-centred each time, until no node outside the two slow states moves by more than 20 uV between sections, which took four to five runs of four periods.
+- In the first whole sign-off run the ripple bench (one search, then five runs of two periods with 1 ns ripple edges) ran past the sign-off's default of 30 minutes at tt and at ss_cold, with eight such jobs sharing the machine. The settled-loop benches now have 90 minutes each.
+- In the same run the supply bench failed at ff_hot: at 1.62 V, ff and 105 C the search stopped after eight runs of ten periods with its last update still moving the duty by 0.020 %, against 0.005 %. A slow loop mode there changes little over ten periods, so the search's view of it is noisy. An earlier trial with twenty-period runs converged at that point. The row stays open until the search is made to converge there.
