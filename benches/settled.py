@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from homir.loop import R_REF, Board, Runner, environment_vdd  # noqa: E402
+from homir.loop import Board, Runner, environment_vdd  # noqa: E402
+from homir.loopgain import R_REF  # noqa: E402
 from homir.figures import relative_change, worst_shift  # noqa: E402
 from homir.settle import settle  # noqa: E402
 

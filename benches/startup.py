@@ -5,8 +5,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from homir import pwm  # noqa: E402
+from homir.loopgain import R_REF  # noqa: E402
 
-R_REF = 500e3
 SENSOR = 50e3
 PERIODS = 10
 
