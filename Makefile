@@ -1,8 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 CONFIG := signoff/homir.toml
+DRAWN := signoff/homir_arms.toml signoff/homir_pair.toml signoff/homir_switch.toml
 CORNER ?= tt
 
-.PHONY: sim test pytest signoff bench lock clean
+.PHONY: sim test pytest signoff layout layout-plot bench lock clean
 
 # whole readout from power-up at the typical corner
 sim:
@@ -13,7 +15,15 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn cells into build/gds
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py build/gds doc
+
+signoff: layout
+	for config in $(DRAWN); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
 # one bench at one corner, e.g. make bench BENCH=convert CORNER=ss_cold

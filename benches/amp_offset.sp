@@ -2,7 +2,6 @@ homir_amp input offset, supply current and input noise
 .include spice/homir_bias.spice
 .include spice/homir_pair.spice
 .include spice/homir_amp.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * OPTIONS
 * The default gmin of 1e-12 S across every junction leaks pA into the miller and mirror

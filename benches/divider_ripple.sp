@@ -1,5 +1,4 @@
 homir_divider tap shift under supply ripple
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/homir_divider.spice
 
 * PARAMETERS

@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import multiprocessing
 import os
 import sys
 from pathlib import Path
@@ -19,20 +20,30 @@ STEP = (2e-3, 2e-3)  # V, finite-difference steps on SNS and VCTRL
 SPREAD = 0.01  # the convert bench starts 1 % above and 1 % below
 RIPPLE_PHASES = (0.0, 0.25, 0.5, 0.75)  # of a ripple cycle
 RIPPLE_PERIODS = 2
+RIPPLE_STEP = 0.1e-6  # two points on each half cycle of the ripple
+
+# Stops of the search: the update and the window's agreement in parts of the duty, and
+# the window's periods. Rows on the difference
+# of two settled duties need the fine stop; a function window, a current and runs that
+# are compared from one state need only the coarse one.
+FINE_STOP = (5e-5, 1e-4, PERIODS)
+COARSE_STOP = (1e-3, 1e-3, 0)  # the last search run is the window
 
 
 def folder(name):
     return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
 
 
-def settled(board, name, offset=0.0):
+def settled(board, name, offset=0.0, stop=FINE_STOP):
     """Settle the loop from a start offset by a fraction of each slow state."""
     runner = Runner(board, folder(name))
     duty = board.sensor / R_REF
     vdd = board.vdd
     # The search starts near the ideal balance, SNS at VA and VCTRL at the duty R_sen/R_ref.
     runner.start(vdd / 4 + duty * vdd / 2, scale=1 + offset)
-    result = settle(runner, runner.slow(runner.anchor), STEP, PERIODS)
+    duty_tol, window_tol, window_periods = stop
+    result = settle(runner, runner.slow(runner.anchor), STEP, PERIODS, window_periods=window_periods,
+                    duty_tol=duty_tol, window_tol=window_tol)
     print(f"* {name}: {result.runs} search runs, last update {result.change * 100:.5f} % of reading, "
           f"window agreement {result.agreement * 100:.5f} %, multipliers {np.round(result.multipliers, 4).tolist()}")
     return runner, result
@@ -44,7 +55,8 @@ def settled_duty(vdd, name, offset=0.0):
 
 def in_parallel(cases):
     """Two searches at once, each in a process of its own with one ngspice thread."""
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(cases)) as pool:
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(cases), mp_context=context) as pool:
         futures = {name: pool.submit(settled_duty, vdd, name, offset) for name, vdd, offset in cases}
         return {name: future.result() for name, future in futures.items()}
 
@@ -57,7 +69,7 @@ def report(name, result):
 
 
 def convert(vdd):
-    _, result = settled(Board(vdd, SENSOR), "settle")
+    _, result = settled(Board(vdd, SENSOR), "settle", stop=COARSE_STOP)
     report("settled", result)
     print(f"duty = {result.duty:.8f}")
     print(f"duty_ratio = {result.duty * R_REF / SENSOR:.8f}")
@@ -78,8 +90,14 @@ def supply(low, high):
     print(f"code_change_pct = {relative_change(results['low'].duty, results['high'].duty) * 100:.6f}")
 
 
+def window(board, name, state, period):
+    """Duty of RIPPLE_PERIODS periods from a given state, in a process of its own."""
+    runner = Runner(board, folder(name), period=period)
+    return runner.simulate(state, RIPPLE_PERIODS, margin=1.15).reading.duty
+
+
 def ripple(vdd):
-    runner, result = settled(Board(vdd, SENSOR), "settle")
+    runner, result = settled(Board(vdd, SENSOR), "settle", stop=COARSE_STOP)
     report("settled", result)
     state = dict(runner.log[-1].state)
     period = float(np.mean(runner.log[-1].reading.lengths))
@@ -89,20 +107,30 @@ def ripple(vdd):
     cycles = round(period / 1e-6)
     ripple_period = period / cycles
     print(f"ripple_period_ns = {ripple_period * 1e9:.4f}")
-    quiet = runner.simulate(state, RIPPLE_PERIODS, margin=1.15).reading.duty
+
+    # The quiet window and the four phases start from the same state side by side,
+    # each with one ngspice thread. The quiet one takes the ripple runs' step.
+    boards = {"quiet": Board(vdd, SENSOR, step=RIPPLE_STEP)}
+    for phase in RIPPLE_PHASES:
+        boards[f"phase{int(phase * 1000)}"] = Board(vdd, SENSOR, ripple=(ripple_period, phase * ripple_period),
+                                                     step=RIPPLE_STEP)
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(boards), mp_context=context) as pool:
+        futures = {name: pool.submit(window, board, name, state, period) for name, board in boards.items()}
+        duties = {name: future.result() for name, future in futures.items()}
+
+    quiet = duties.pop("quiet")
     print(f"quiet_duty = {quiet:.8f}")
     shifts = []
-    for phase in RIPPLE_PHASES:
-        runner.board = Board(vdd, SENSOR, ripple=(ripple_period, phase * ripple_period), step=0.1e-6)
-        duty = runner.simulate(state, RIPPLE_PERIODS, margin=1.15).reading.duty
+    for name, duty in duties.items():
         shift = (duty - quiet) / quiet * 100
-        print(f"shift_phase{int(phase * 1000)}_pct = {shift:.6f}")
+        print(f"shift_{name}_pct = {shift:.6f}")
         shifts.append(shift)
     print(f"code_shift_pct = {worst_shift(shifts):.6f}")
 
 
 def power(vdd):
-    runner, result = settled(Board(vdd, SENSOR), "settle")
+    runner, result = settled(Board(vdd, SENSOR), "settle", stop=COARSE_STOP)
     report("settled", result)
     current = runner.log[-1].supply_current
     print(f"supply_ua = {current * 1e6:.6f}")

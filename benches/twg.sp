@@ -1,5 +1,4 @@
 homir_twg start-up from a supply ramp, frequency and levels
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/homir_bias.spice
 .include spice/homir_comp.spice
 .include spice/homir_divider.spice

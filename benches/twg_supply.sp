@@ -1,5 +1,4 @@
 homir_twg frequency at both ends of the supply range
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/homir_bias.spice
 .include spice/homir_comp.spice
 .include spice/homir_divider.spice

@@ -30,7 +30,7 @@ class Board:
     vdd: float
     sensor: float
     ripple: tuple = None  # (period, delay) of a 100 mV peak-to-peak square, 1 ns edges
-    step: float = 0.2e-6  # largest transient step
+    step: float = 0.5e-6  # largest transient step
 
     def sources(self):
         if self.ripple:
@@ -62,14 +62,18 @@ def cell_files():
     return [os.environ["SIGNOFF_NETLIST"]] + [str(ROOT / "spice" / f"{name}.spice") for name in PARENTS]
 
 
-def deck(board, initial, stop):
+# The shooting search differentiates runs a few millivolts apart. At the default
+# tolerances the duty of such runs scatters by 1e-4, and at ss_cold the triangle's
+# turns jitter by 0.2 us, since the comparators there carry sub-nA currents. The
+# pre-roll only brings the fast nodes to their levels, so it runs coarse.
+FINE = ".option reltol=3e-5 chgtol=1e-16"
+COARSE = ".option reltol=1e-4"
+
+
+def deck(board, initial, stop, options=FINE):
     lines = ["* homir settled loop", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
     lines += [f'.include "{path}"' for path in cell_files()]
-
-    # The shooting search differentiates runs a few millivolts apart. At the default
-    # tolerances the duty of such runs scatters by 1e-4, and at ss_cold the triangle's
-    # turns jitter by 0.2 us, since the comparators there carry sub-nA currents.
-    lines.append(".option reltol=1e-5 chgtol=1e-17")
+    lines.append(options)
     lines.append(board.sources())
     lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(initial.items())]
     lines.append(f".tran {board.step / 2:.6g} {stop:.6g} 0 {board.step:.6g}")
@@ -112,11 +116,11 @@ class Runner:
             for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
                 self.session.command(setting)
 
-    def simulate(self, initial, periods, margin):
+    def simulate(self, initial, periods, margin, options=FINE):
         self.count += 1
         stop = LEAD + periods * self.period * margin + 4 * LEAD
         path = self.folder / f"run{self.count}.sp"
-        path.write_text(deck(self.board, initial, stop))
+        path.write_text(deck(self.board, initial, stop, options))
         self.session.run(path)
         time = self.session.vector("time")
         threshold = self.board.vdd / 2
@@ -144,12 +148,13 @@ class Runner:
         vdd = self.board.vdd
         initial = {"sns": vdd / 2 * scale, "sw": vdd / 2 * scale, "xdut.triv": vdd / 4 - 0.1}
         initial |= dict.fromkeys(INTEGRATOR_START, vctrl * scale)
-        record = self.simulate(initial, periods, margin=1.6)
+        record = self.simulate(initial, periods, margin=1.6, options=COARSE)
         least, most = centring
         for count in range(most):
             target = np.array([record.state["xdut.va"], vctrl]) * scale
             previous = record.state
-            record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods, 1.15)
+            record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods, 1.15,
+                                   options=COARSE)
             change = max(abs(record.state[name] - previous[name]) for name in previous
                          if not (SNS_NODES.match(name) or INTEGRATOR_NODES.match(name)))
             print(f"* {self.folder.name} centring run {self.count}: largest change of a fast node {change * 1e6:.1f} uV", flush=True)

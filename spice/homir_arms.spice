@@ -26,7 +26,4 @@ XRL8 L7 VSS VSS sky130_fd_pr__res_high_po w=2 l=383
 * one at each end of the interleaved row, shorted to VSS
 XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=2 l=383
 XRD2 VSS VSS VSS sky130_fd_pr__res_high_po w=2 l=383
-
-* wire load
-CW1 VA VSS 10f
 .ends homir_arms

@@ -10,11 +10,4 @@ XM2 DN INN TAIL BODY sky130_fd_pr__pfet_01v8_lvt w=60 l=14 ad=17.4 as=17.4 pd=12
 * ends of the ABBA row, one finger each, shorted to the well
 XMD1 BODY BODY BODY BODY sky130_fd_pr__pfet_01v8_lvt w=30 l=14 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMD2 BODY BODY BODY BODY sky130_fd_pr__pfet_01v8_lvt w=30 l=14 ad=8.7 as=8.7 pd=60.58 ps=60.58
-
-* wire load
-CW1 INP VSS 5f
-CW2 INN VSS 5f
-CW3 DP VSS 5f
-CW4 DN VSS 5f
-CW5 TAIL VSS 8f
 .ends homir_pair

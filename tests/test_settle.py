@@ -204,3 +204,41 @@ def test_run_returning_a_garbled_state_raises():
 
     with pytest.raises(SettleError, match="returned state"):
         settle(run, FIXED, STEP, 10)
+
+
+# LAST RUN AS THE WINDOW
+
+class Recorder(Loop):
+    """Loop that keeps the state of each call."""
+
+    def __init__(self):
+        super().__init__()
+        self.states = []
+
+    def __call__(self, state, periods):
+        self.states.append(np.array(state, dtype=float))
+        return super().__call__(state, periods)
+
+
+@pytest.mark.parametrize("relative", [5e-4, -5e-4])
+def test_last_run_stands_as_the_window_under_a_coarse_stop(relative):
+    offset = np.array([relative * DUTY / SLOPE[0], 0.0])
+    loop = Recorder()
+    result = settle(loop, FIXED + offset, STEP, 10, window_periods=0, duty_tol=1e-3, window_tol=1e-3)
+
+    assert result.runs == 3
+    assert len(loop.calls) == 3
+    assert loop.states[-1] == pytest.approx(FIXED + offset, abs=1e-12)
+    assert result.state == pytest.approx(FIXED + offset, abs=1e-12)
+    assert result.duty == pytest.approx(DUTY * (1 + relative), rel=1e-9)
+    assert result.predicted == pytest.approx(DUTY, rel=1e-9)
+    assert abs(result.agreement) == pytest.approx(abs(relative) / (1 + 0), rel=1e-2)
+
+
+def test_last_run_is_from_the_state_of_the_last_update():
+    loop = Recorder()
+    result = settle(loop, FIXED + [0.05, -0.03], STEP, 10, window_periods=0, duty_tol=1e-3, window_tol=1e-3)
+
+    assert result.runs > 3
+    assert loop.states[-1] == pytest.approx(result.state, abs=1e-12)
+    assert abs(result.duty - result.predicted) <= 1e-3 * result.predicted
