@@ -4,7 +4,9 @@ CONFIG := signoff/homir.toml
 DRAWN := signoff/homir_arms.toml signoff/homir_pair.toml signoff/homir_switch.toml
 CORNER ?= tt
 
-.PHONY: sim test pytest signoff layout layout-plot bench lock clean
+COMMIT = $(shell git rev-parse --short HEAD)
+
+.PHONY: sim test pytest signoff layout layout-plot bench crossings sw-capacitance lock clean
 
 # whole readout from power-up at the typical corner
 sim:
@@ -29,6 +31,15 @@ signoff: layout
 # one bench at one corner, e.g. make bench BENCH=convert CORNER=ss_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# LONGER RUNS OUTSIDE CI
+# each block's shortest bench at the crossings of the ranges, into doc/crossings.md
+crossings: layout
+	$(PYTHON) sweeps/crossings.py --commit $(COMMIT)
+
+# the whole loop settled at 200 kOhm with 3 and 15 pF on SW, at tt
+sw-capacitance: layout
+	signoff sim sweeps/sweeps.toml sw_capacitance --corner tt
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

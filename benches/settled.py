@@ -2,6 +2,7 @@ import argparse
 import concurrent.futures
 import multiprocessing
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -15,19 +16,21 @@ from homir.figures import relative_change, worst_shift  # noqa: E402
 from homir.settle import settle  # noqa: E402
 
 SENSOR = 200e3
-PERIODS = 10  # periods of one search run
+WINDOW = 10  # periods of the window that the settled duty is taken over
 STEP = (2e-3, 2e-3)  # V, finite-difference steps on SNS and VCTRL
 SPREAD = 0.01  # the convert bench starts 1 % above and 1 % below
 RIPPLE_PHASES = (0.0, 0.25, 0.5, 0.75)  # of a ripple cycle
 RIPPLE_PERIODS = 2
 RIPPLE_STEP = 0.1e-6  # two points on each half cycle of the ripple
 
-# Stops of the search: the update and the window's agreement in parts of the duty, and
-# the window's periods. Rows on the difference
-# of two settled duties need the fine stop; a function window, a current and runs that
-# are compared from one state need only the coarse one.
-FINE_STOP = (5e-5, 1e-4, PERIODS)
-COARSE_STOP = (1e-3, 1e-3, 0)  # the last search run is the window
+# Stops of the search, as the update and the window's agreement in parts of the duty,
+# and the periods of each search run. Rows on the difference of two settled duties need
+# the fine stop, with ten-period runs, since five-period runs see too little of the slow
+# mode: their settled duties from starts 1 % above and below differed by 0.018 % at tt.
+# A function window, a current and runs compared from one state need only the coarse
+# stop, where five periods serve.
+FINE_STOP = (5e-5, 1e-4, 10)
+COARSE_STOP = (1e-3, 2e-3, 5)
 
 
 def folder(name):
@@ -38,26 +41,25 @@ def settled(board, name, offset=0.0, stop=FINE_STOP):
     """Settle the loop from a start offset by a fraction of each slow state."""
     runner = Runner(board, folder(name))
     duty = board.sensor / R_REF
-    vdd = board.vdd
-    # The search starts near the ideal balance, SNS at VA and VCTRL at the duty R_sen/R_ref.
-    runner.start(vdd / 4 + duty * vdd / 2, scale=1 + offset)
-    duty_tol, window_tol, window_periods = stop
-    result = settle(runner, runner.slow(runner.anchor), STEP, PERIODS, window_periods=window_periods,
+    # The search starts near the ideal balance, SNS at VA and the duty at R_sen/R_ref.
+    runner.start(duty, scale=1 + offset)
+    duty_tol, window_tol, periods = stop
+    result = settle(runner, runner.slow(runner.anchor), STEP, periods, window_periods=WINDOW,
                     duty_tol=duty_tol, window_tol=window_tol)
     print(f"* {name}: {result.runs} search runs, last update {result.change * 100:.5f} % of reading, "
           f"window agreement {result.agreement * 100:.5f} %, multipliers {np.round(result.multipliers, 4).tolist()}")
     return runner, result
 
 
-def settled_duty(vdd, name, offset=0.0):
-    return settled(Board(vdd, SENSOR), name, offset)[1]
+def settled_duty(board, name, offset=0.0):
+    return settled(board, name, offset)[1]
 
 
 def in_parallel(cases):
     """Two searches at once, each in a process of its own with one ngspice thread."""
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(cases), mp_context=context) as pool:
-        futures = {name: pool.submit(settled_duty, vdd, name, offset) for name, vdd, offset in cases}
+        futures = {name: pool.submit(settled_duty, board, name, offset) for name, board, offset in cases}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -77,14 +79,14 @@ def convert(vdd):
 
 def settling(vdd):
     """The same settled duty from starts 1 % above and 1 % below the ideal balance."""
-    results = in_parallel([("above", vdd, SPREAD), ("below", vdd, -SPREAD)])
+    results = in_parallel([("above", Board(vdd, SENSOR), SPREAD), ("below", Board(vdd, SENSOR), -SPREAD)])
     for name, result in results.items():
         report(name, result)
     print(f"start_spread_pct = {relative_change(results['above'].duty, results['below'].duty) * 100:.6f}")
 
 
 def supply(low, high):
-    results = in_parallel([("low", low, 0.0), ("high", high, 0.0)])
+    results = in_parallel([("low", Board(low, SENSOR), 0.0), ("high", Board(high, SENSOR), 0.0)])
     for name, result in results.items():
         report(name, result)
     print(f"code_change_pct = {relative_change(results['low'].duty, results['high'].duty) * 100:.6f}")
@@ -137,9 +139,20 @@ def power(vdd):
     print(f"analog_uw = {current * vdd * 1e6:.6f}")
 
 
+def sw_capacitance(vdd):
+    """The settled duty with the least and the most SW capacitance of a battery-pack cable."""
+    boards = {name: Board(vdd, SENSOR, sw_capacitance=farads) for name, farads in (("sw3p", 3e-12), ("sw15p", 15e-12))}
+    results = in_parallel([(name, board, 0.0) for name, board in boards.items()])
+    for name, result in results.items():
+        report(name, result)
+    change = relative_change(results["sw3p"].duty, results["sw15p"].duty)
+    print(f"duty_change_pct = {change * 100:.6f}")
+    print(f"duty_change_pct_per_pf = {change * 100 / 12:.6f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("convert", "settling", "supply", "ripple", "power"))
+    parser.add_argument("bench", choices=("convert", "settling", "supply", "ripple", "power", "sw_capacitance"))
     bench = parser.parse_args().bench
     vdd = environment_vdd()
     if bench == "convert":
@@ -150,8 +163,15 @@ def main():
         supply(environment_vdd("SIGNOFF_VDD_LO"), environment_vdd("SIGNOFF_VDD_HI"))
     elif bench == "ripple":
         ripple(vdd)
+    elif bench == "sw_capacitance":
+        sw_capacitance(vdd)
     else:
         power(vdd)
+
+    # The searches run in processes of their own, which count once they have ended.
+    cpu = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+              for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"cpu_minutes = {cpu / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -66,13 +66,26 @@ def _margin(row, value):
 
 
 def timing(folder):
-    """Markdown rows of each bench run's wall time, from the first and last file written in its folder."""
-    lines = ["| Bench | Corner | Minutes |", "|---|---|---|"]
+    """Markdown rows of each bench run's wall and CPU minutes.
+
+    Wall time runs from the run's netlist to the last file written in its folder. A
+    settled-loop bench prints its own CPU minutes, searches in other processes included.
+    A deck is one single-threaded ngspice run, so its CPU time is its wall time.
+    """
+    lines = ["| Bench | Corner | Wall minutes | CPU minutes |", "|---|---|---|---|"]
     for run in sorted(path for path in folder.glob("*/*") if path.is_dir()):
         stamps = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
-        if (run / "cells.spice").exists() and stamps:
-            minutes = (max(stamps) - (run / "cells.spice").stat().st_mtime) / 60
-            lines.append(f"| {run.parent.name} | {run.name} | {minutes:.1f} |")
+        if not ((run / "cells.spice").exists() and stamps):
+            continue
+        wall = (max(stamps) - (run / "cells.spice").stat().st_mtime) / 60
+        cpu = wall
+        log = run / "command.log"
+        if log.exists():
+            printed = re.findall(r"^cpu_minutes = ([0-9.]+)$", log.read_text(errors="replace"), flags=re.M)
+            if not printed:
+                raise SystemExit(f"{log} has no cpu_minutes line")
+            cpu = float(printed[-1])
+        lines.append(f"| {run.parent.name} | {run.name} | {wall:.1f} | {cpu:.1f} |")
     return "\n".join(lines)
 
 
@@ -105,9 +118,8 @@ def main():
     if START not in text or END not in text:
         raise SystemExit(f"{arguments.readme} has no results markers")
     if arguments.timing:
-        body += ("\n\nWall time of each bench run. Every ngspice run is single-threaded, so this is also its CPU time,"
-                 " except that the supply and settling benches run their two searches side by side, and the machine"
-                 " ran eight such jobs at once:\n\n" + timing(arguments.timing))
+        body += ("\n\nTime of each bench run, with every ngspice run on one thread and the sign-off running"
+                 " several benches at once:\n\n" + timing(arguments.timing))
     block = f"{START}\nFrom `{arguments.run}`.\n\n{body}\n{END}"
     arguments.readme.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S))
 

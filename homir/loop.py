@@ -25,15 +25,23 @@ INTEGRATOR_NODES = re.compile(r"^xdut\.(vctrl|xamp\.stage2|xamp\.xrf\.\w+)$")
 
 @dataclass
 class Board:
-    """The readout on its board: supply, sensor and, when asked, a square ripple on VDD."""
+    """The readout on its board: supply, sensor and, when asked, a square ripple on VDD or a power-up ramp."""
 
     vdd: float
     sensor: float
     ripple: tuple = None  # (period, delay) of a 100 mV peak-to-peak square, 1 ns edges
     step: float = 0.5e-6  # largest transient step
+    ramp: float = None  # s, rise of the supply and the bias current from zero
+    sw_capacitance: float = 3e-12  # F, the SW pin and its wiring
 
     def sources(self):
-        if self.ripple:
+        bias = "IB vdd ibias 100n"
+        if self.ripple and self.ramp:
+            raise ValueError("a board takes either a supply ripple or a power-up ramp")
+        if self.ramp:
+            supply = f"VSUP vsup 0 PWL(0 0 {self.ramp:.6g} {self.vdd})"
+            bias = f"IB vdd ibias PWL(0 0 {self.ramp:.6g} 100n)"
+        elif self.ripple:
             period, delay = self.ripple
             low, high = self.vdd - 0.05, self.vdd + 0.05
             supply = f"VSUP vsup 0 PULSE({low} {high} {delay:.6g} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g})"
@@ -48,8 +56,8 @@ RREF vdd sns {R_REF:.6g}
 CL sns 0 {C_LOAD:.6g}
 RSEN sns sw {self.sensor:.6g}
 CSNS sns 0 3p
-CSW sw 0 3p
-IB vdd ibias 100n
+CSW sw 0 {self.sw_capacitance:.6g}
+{bias}
 RIB vdd ibias 100meg
 CIB vdd ibias 1p
 CPWM pwm 0 20f
@@ -65,12 +73,12 @@ def cell_files():
 # The shooting search differentiates runs a few millivolts apart. At the default
 # tolerances the duty of such runs scatters by 1e-4, and at ss_cold the triangle's
 # turns jitter by 0.2 us, since the comparators there carry sub-nA currents. The
-# pre-roll only brings the fast nodes to their levels, so it runs coarse.
-FINE = ".option reltol=3e-5 chgtol=1e-16"
-COARSE = ".option reltol=1e-4"
+# charge tolerance also keeps the triangle's latch from ringing into runts on TRI.
+OPTIONS = ".option reltol=3e-5 chgtol=1e-16"
+COARSE = ".option reltol=1e-4"  # for runs that only bring a circuit near a state, never for a measured duty
 
 
-def deck(board, initial, stop, options=FINE):
+def deck(board, initial, stop, options=OPTIONS):
     lines = ["* homir settled loop", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
     lines += [f'.include "{path}"' for path in cell_files()]
     lines.append(options)
@@ -88,6 +96,7 @@ class Record:
     reading: pwm.PulseReading
     state: dict
     supply_current: float  # A, mean over the periods
+    levels: tuple  # V, the triangle's lowest and highest points over the periods
 
 
 @dataclass
@@ -116,7 +125,7 @@ class Runner:
             for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
                 self.session.command(setting)
 
-    def simulate(self, initial, periods, margin, options=FINE):
+    def simulate(self, initial, periods, margin, options=OPTIONS):
         self.count += 1
         stop = LEAD + periods * self.period * margin + 4 * LEAD
         path = self.folder / f"run{self.count}.sp"
@@ -131,30 +140,34 @@ class Runner:
                  for name in self.session.names() if "#" not in name and name != "time"}
         window = (time >= reading.starts[0]) & (time <= reading.starts[-1])
         current = -np.trapezoid(self.session.vector("vsup#branch")[window], time[window]) / (reading.starts[-1] - reading.starts[0])
-        record = Record(reading, state, float(current))
+        triangle = self.session.vector("xdut.triv")[window]
+        record = Record(reading, state, float(current), (float(triangle.min()), float(triangle.max())))
         self.log.append(record)
         return record
 
-    def start(self, vctrl, scale=1.0, periods=4, centring=(2, 8), quiet=20e-6):
+    def start(self, duty, scale=1.0, periods=4, centring=(2, 8), quiet=20e-6):
         """Pre-roll from an operating point with the triangle held under its bottom threshold.
 
         The operating point leaves the Miller node wherever the open loop's DC gain puts it,
-        so the slow states are put back on their start (SNS at VA and VCTRL as given, both
-        scaled) after each pre-roll run. This goes on for at least the first count of runs
+        so the slow states are put back on their start after each pre-roll run: SNS at VA,
+        and VCTRL where it slices the last run's triangle at the given duty, both scaled.
+        The triangle's turns lie off the quarter points of VDD by tens of mV at the
+        corners, and a start that far from balance cost the search several runs at ff_hot.
+        This goes on for at least the first count of runs
         and at most the second, until no other node moves by more than quiet between two
         sections. At ss_cold the divider's taps, charged by the comparators' kickback
         through diodes carrying 0.1 nA, take several milliseconds to settle this way.
         """
         vdd = self.board.vdd
         initial = {"sns": vdd / 2 * scale, "sw": vdd / 2 * scale, "xdut.triv": vdd / 4 - 0.1}
-        initial |= dict.fromkeys(INTEGRATOR_START, vctrl * scale)
-        record = self.simulate(initial, periods, margin=1.6, options=COARSE)
+        initial |= dict.fromkeys(INTEGRATOR_START, (vdd / 4 + duty * vdd / 2) * scale)
+        record = self.simulate(initial, periods, margin=1.6)
         least, most = centring
         for count in range(most):
-            target = np.array([record.state["xdut.va"], vctrl]) * scale
+            low, high = record.levels
+            target = np.array([record.state["xdut.va"], low + duty * (high - low)]) * scale
             previous = record.state
-            record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods, 1.15,
-                                   options=COARSE)
+            record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods, 1.15)
             change = max(abs(record.state[name] - previous[name]) for name in previous
                          if not (SNS_NODES.match(name) or INTEGRATOR_NODES.match(name)))
             print(f"* {self.folder.name} centring run {self.count}: largest change of a fast node {change * 1e6:.1f} uV", flush=True)

@@ -25,9 +25,6 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
     those periods. The search stops when the predicted duty change of a Newton
     update, grad(D) . dx, is below duty_tol of the duty. A window run from the
     settled state must then agree with the predicted duty within window_tol.
-    With window_periods=0 the last run, from the state the update was taken at,
-    stands as the window: its duty is then within duty_tol of the prediction.
-    The last call of run is always that window.
     """
     start = np.asarray(start, dtype=float)
     if start.ndim != 1 or not np.all(np.isfinite(start)):
@@ -50,18 +47,15 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
         return end, duty
 
     # FINITE-DIFFERENCE JACOBIAN
-    # The probes run first, so that the last run is always from the current state.
     x = start
-    probes = []
-    for i in range(size):
-        probe = x.copy()
-        probe[i] += step[i]
-        probes.append((probe, *shoot(probe, periods)))
     end, d = shoot(x, periods)
     g = end - x
     jacobian = np.empty((size, size))
     gradient = np.empty(size)
-    for i, (probe, probe_end, probe_duty) in enumerate(probes):
+    for i in range(size):
+        probe = x.copy()
+        probe[i] += step[i]
+        probe_end, probe_duty = shoot(probe, periods)
         jacobian[:, i] = (probe_end - probe - g) / step[i]
         gradient[i] = (probe_duty - d) / step[i]
     runs = size + 1
@@ -96,9 +90,6 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
         raise SettleError(f"settled state is unstable, map multipliers {multipliers}")
 
     # WINDOW
-    if window_periods == 0:
-        return Settled(state=x, duty=d, predicted=predicted, runs=runs, change=relative,
-                       agreement=(d - predicted) / predicted if predicted else d, multipliers=multipliers)
     settled = x + dx
     _, window = shoot(settled, window_periods)
     agreement = (window - predicted) / predicted if predicted else window

@@ -33,3 +33,22 @@ Each entry is a failure met while building the readout, with its cause and the f
 - At ss_cold the divider's taps are charged by the comparators' kickback through diodes carrying 0.1 nA and settle over several milliseconds, so a settled state built on taps from the operating point drifted in the search's window. The pre-roll now repeats, re-centred each time, until no node outside the two slow states moves by more than 20 uV between sections, which took four to five runs of four periods.
 - In the first whole sign-off run the ripple bench (one search, then five runs of two periods with 1 ns ripple edges) ran past the sign-off's default of 30 minutes at tt and at ss_cold, with eight such jobs sharing the machine. The settled-loop benches now have 90 minutes each.
 - In the same run the supply bench failed at ff_hot: at 1.62 V, ff and 105 C the search stopped after eight runs of ten periods with its last update still moving the duty by 0.020 %, against 0.005 %. A slow loop mode there changes little over ten periods, so the search's view of it is noisy. An earlier trial with twenty-period runs converged at that point. The row stays open until the search is made to converge there.
+- The search's cost per period was profiled at tt and 200 kOhm: ten periods from one pre-rolled state, one ngspice thread, with the machine fully loaded (commit e10c247). Nine points in ten lie within 2 us of an edge of the switch phase or of TRI, where each edge takes 370 to 700 steps under 0.1 ns, so the tolerances and not the step limit set the cost. ngspice's itl4 changed nothing there, and abstol of 1e-11 A moved the duty by 0.3 %. The search now runs at a 0.5 us step limit, reltol 3e-5 and chgtol 1e-16, which cost 36 % less for 0.0016 % of duty.
+
+| Step limit | Options | Points per period | CPU s per period | Duty over ten periods | Change |
+|---|---|---|---|---|---|
+| 0.2 us | reltol 1e-5, chgtol 1e-17 (before) | 4509 | 16.6 | 0.403792409 | |
+| 0.5 us | reltol 1e-5, chgtol 1e-17 | 3848 | 14.5 | 0.403787581 | -0.0012 % |
+| 1 us | reltol 1e-5, chgtol 1e-17 | 2718 | 10.6 | 0.406172274 | +0.59 % |
+| 2 us | reltol 1e-5, chgtol 1e-17 | 1536 | 6.5 | 0.398587523 | -1.29 % |
+| 0.5 us | reltol 1e-5, chgtol 1e-16 | 3073 | 12.5 | 0.403786128 | -0.0016 % |
+| 0.5 us | reltol 3e-5, chgtol 1e-17 | 2894 | 11.5 | 0.403784010 | -0.0021 % |
+| 0.5 us | reltol 3e-5, chgtol 1e-16 (now) | 2356 | 10.6 | 0.403785785 | -0.0016 % |
+| 0.5 us | reltol 1e-4, chgtol 1e-17 | 2120 | 9.1 | 0.403781286 | -0.0028 % |
+| 0.5 us | reltol 1e-4 | 890 | 5.5 | 0.403064626 | -0.18 % |
+| 0.5 us | reltol 1e-5, chgtol 1e-17, trtol 20 | 2453 | 10.8 | 0.403201344 | -0.15 % |
+
+- A pre-roll at reltol 1e-4 alone cost half as much, but one of its runs at tt put a runt of 0.23 us on TRI at a top turn, the triangle's latch ringing numerically as it did before Gear and the charge tolerance were set. Every run of the search and its pre-roll keeps reltol 3e-5 and chgtol 1e-16.
+- The search at ff_hot and 1.62 V failed because it started too far from balance. The pre-roll put VCTRL where an ideal triangle from VDD/4 to 3 VDD/4 gives the nominal duty, but the turns there lie about 16 mV lower, so the start was 4.5 % of duty away and the Broyden updates needed more than the eight runs allowed. VCTRL is now set from the triangle measured in each pre-roll run. The same search then settled at both supplies in six runs.
+- Benches on a function window, a current or runs compared from one state (convert, power, ripple) stop at a 0.1 % update, and their last search run, from the state the update was taken at, stands as the window. supply and settling keep the 0.005 % stop and a separate ten-period window.
+- The ripple bench runs its quiet window and its four phases from the settled state side by side, each in its own process with one ngspice thread, at the ripple's 0.1 us step.
