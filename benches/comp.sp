@@ -1,5 +1,4 @@
 homir_comp delay, supply current and supply ripple
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/homir_bias.spice
 .include spice/homir_comp.spice
 

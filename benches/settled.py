@@ -18,6 +18,7 @@ from homir.settle import settle  # noqa: E402
 SENSOR = 200e3
 WINDOW = 10  # periods of the window that the settled duty is taken over
 STEP = (2e-3, 2e-3)  # V, finite-difference steps on SNS and VCTRL
+MAX_RUNS = 10  # search runs, the window counting as one where the search goes on from it
 SPREAD = 0.01  # the convert bench starts 1 % above and 1 % below
 RIPPLE_PHASES = (0.0, 0.25, 0.5, 0.75)  # of a ripple cycle
 RIPPLE_PERIODS = 2
@@ -44,7 +45,7 @@ def settled(board, name, offset=0.0, stop=FINE_STOP):
     # The search starts near the ideal balance, SNS at VA and the duty at R_sen/R_ref.
     runner.start(duty, scale=1 + offset)
     duty_tol, window_tol, periods = stop
-    result = settle(runner, runner.slow(runner.anchor), STEP, periods, window_periods=WINDOW,
+    result = settle(runner, runner.slow(runner.anchor), STEP, periods, window_periods=WINDOW, max_runs=MAX_RUNS,
                     duty_tol=duty_tol, window_tol=window_tol)
     print(f"* {name}: {result.runs} search runs, last update {result.change * 100:.5f} % of reading, "
           f"window agreement {result.agreement * 100:.5f} %, multipliers {np.round(result.multipliers, 4).tolist()}")

@@ -1,5 +1,4 @@
 * homir start-up from a supply ramp at 50 kOhm
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/homir_bias.spice
 .include spice/homir_arms.spice
 .include spice/homir_vafilter.spice
@@ -29,12 +28,18 @@ CPWM pwm 0 20f
 CTRI tri 0 20f
 
 * RUN
-* the last 10 ms hold the periods that are measured and the twenty before them
-.tran 0.25u 60m 50m 0.5u
+* The last 10 ms hold the periods that are measured and the twenty before them. At
+* 50 kOhm the duty is within 1 % of its end value from about 24 ms, so 30 ms serves.
+* The charge tolerance keeps the triangle's latch from ringing into a runt on TRI, as
+* it did once at 29 ms without it.
+.option chgtol=1e-17
+.tran 0.25u 30m 20m 0.5u
 .save v(xdut.ph) v(tri)
 .control
 set num_threads=1
 run
+* steps at the turns come within ten digits of each other
+set numdgt=15
 wrdata startup.dat v(xdut.ph) v(tri)
 .endc
 .end

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who saw only the
 specification and the plan and worked concrete cases through it by hand. A second
-reading of the plan later added three cases (S1 to S3). Each row gives the failing
+reading of the plan later added three cases (S1 to S3). The first circuit was then
+read and run at its benches, and the SW precharge that it brought to the plan was
+read again (F1 to F5, P1 to P5). Each row gives the failing
 case, its severity, the fix and the test or run that covers it. Where the part that
 covers a case is not built yet, the row says so and the case is listed in
 ``signoff/pending``.
@@ -32,15 +34,15 @@ covers a case is not built yet, the row says so and the case is listed in
      - breaks a row
      - Cc near 200 pF with the pair's current divided by N near 35, junctions on that
        node balanced, no preset on it.
-     - Not built yet: the offset at ff_hot against 27 C belongs to the model's
-       mismatch row. The amplifier's offset bench prints the offset at each corner.
+     - Row ``amp_offset_drift``: the offset at -40 C and 105 C against 27 C, with junction
+       areas, in eight mismatch samples at ss_cold and ff_hot.
    * - R3
      - With a strongly inverted pair the offset from the divided branch grows 24 %
        from 27 C to -40 C, 0.29 % of reading at one sigma.
      - breaks a row
      - The weakly inverted pair of R1.
-     - Not built yet: the model's mismatch row prints each sample's offset at
-       -40, 27 and 105 C.
+     - Rows ``amp_offset_sigma`` and ``amp_offset_drift``, whose bench prints each
+       sample's offset at -40, 27 and 105 C. The model's own mismatch row is not built yet.
    * - R4
      - Ten periods remove only 6 to 14 % of a residual in the slow loop mode, so a
        stop on SNS drift leaves up to 0.15 % of duty error, and with two states the
@@ -86,8 +88,8 @@ covers a case is not built yet, the row says so and the case is listed in
      - misleading figure
      - VCTRL clamped just outside the triangle's span, and a boost of the first stage
        at large input error.
-     - Row ``converts_from_powerup`` (60 ms from power-up at 50 kOhm). The recovery
-       runs from open and shorted sensors are not run yet.
+     - Row ``converts_from_powerup`` (60 ms from power-up at 50 kOhm), and the
+       ``recovery`` make target from open and shorted sensors.
    * - R10
      - A 760-period start-up run takes 22 to 43 minutes of CPU.
      - misleading figure
@@ -98,10 +100,9 @@ covers a case is not built yet, the row says so and the case is listed in
      - The SW-pin charge is a gain error of C_SW R_ref f_TRI, 0.25 % of reading per
        pF. One pF of wiring added after trim moves every reading by 0.25 %.
      - breaks a row
-     - Not fixed yet. A precharge of SW to a buffered VDD/2 as the switch opens
-       would take this charge off SNS, and the model must run over a stated range
-       of SW capacitance, including a change after trim.
-     - Listed in ``signoff/pending`` until the model and the precharge exist.
+     - A buffer of SNS drives SW while the switch is open (F4, P1 to P3). The model
+       must still run over 3 to 15 pF, including a 10 pF change after trim.
+     - Row ``precharge_per_pf``. The model's sweep is not built yet.
    * - S2
      - With the triangle locked to the clock, stepping the clock by 1/16 of a clock
        per period between trim readings lets the triangle follow, so all sixteen
@@ -117,3 +118,70 @@ covers a case is not built yet, the row says so and the case is listed in
      - The ripple bench measures the settled triangle period and sets the ripple
        period to it divided by the nearest whole number of cycles.
      - Row ``supply_ripple`` (``benches/settled.py``, ripple).
+   * - F1
+     - At ff, 105 C and 1.62 V the settling search stopped after eight runs with its
+       last update at 0.020 %, so supply_change had no figure at ff_hot.
+     - breaks a row
+     - The search started with VCTRL placed for an ideal triangle from VDD/4 to
+       3 VDD/4, 16 mV from where the turns lie there. VCTRL now starts where it slices
+       the triangle measured in the pre-roll, and the same search settles in six runs.
+     - Row ``supply_change`` at every corner. The recovery make target settles 50 and
+       400 kOhm at ss_cold and ff_hot.
+   * - F2
+     - CI took 40 minutes on 8 cores, the ripple bench alone 37.
+     - misleading figure
+     - A profiled step limit and tolerances, a stop for each row, five-period search
+       runs under the coarse stop, and the ripple windows side by side (P4).
+     - The bench times in the README from the final run.
+   * - F3
+     - supply_ripple was 0.174 % at ss_cold, and the comparator alone referred 0.33 to
+       0.52 mV of ripple to its decision, above the 0.3 mV planned for all decisions.
+     - breaks a row
+     - Not fixed yet. A comparator on an RC-filtered supply reached 0.10 to 0.13 mV but
+       upset the triangle's turns at ss_cold, so it was not adopted.
+     - Row ``comp_ripple`` at tt and ss_cold (listed as open), and ``supply_ripple``
+       on the extracted core.
+   * - F4
+     - The SW pin's 3 to 15 pF takes C_SW V_SNS from SNS every period, 0.25 % of
+       reading per pF.
+     - breaks a row
+     - A buffer of SNS drives SW through a gate that closes as the switch opens and
+       stays closed for the off-time (P1 to P3).
+     - Row ``precharge_per_pf`` at every corner, and the ``sw-capacitance`` make target
+       (the whole loop with 3 and 15 pF).
+   * - F5
+     - The time to a valid reading after power-up was shown only at 50 kOhm.
+     - misleading figure
+     - None to the circuit.
+     - The ``recovery`` make target records it at 50, 200 and 400 kOhm.
+   * - P1
+     - A buffer of 1.5 uA supplies 7.5 pC of the 29.7 pC that 33 pF needs in 5 us, so
+       0.2 % of reading per pF still comes from SNS.
+     - breaks function
+     - A bias boost of about a microsecond from the gate's closing gives the output
+       stage about 1 mA, and the gate is a wide transmission gate.
+     - Row ``precharge_per_pf``.
+   * - P2
+     - Once the gate opens, SW follows the SNS ramp and takes C_SW times it from SNS,
+       and a held SNS in the bench hides it.
+     - breaks a row
+     - The gate stays closed for the whole off-time and the buffer's input is chopped
+       by TRI, whose edge halves each off-time. The precharge bench runs with R_ref,
+       the 10 nF and the thermistor.
+     - Row ``precharge_per_pf`` at D = 0.1 and 0.8.
+   * - P3
+     - A buffer of VA holds SW 16 mV above SNS while the gate is closed.
+     - breaks a row
+     - The buffer follows SNS.
+     - Row ``precharge_per_pf`` at every corner.
+   * - P4
+     - The ripple bench runs five windows in series after its search.
+     - misleading figure
+     - It settles once and runs the quiet window and the four phases side by side.
+     - The ripple bench's time in the README.
+   * - P5
+     - 0.005 % per pF for a 10 pF change is 0.05 %, above the pin's 0.04 % budget.
+     - breaks a row
+     - The limit is 0.003 % per pF.
+     - Row ``precharge_per_pf``.
+

@@ -22,6 +22,11 @@ SNS_NODES = re.compile(r"^(sns|sw)$")
 INTEGRATOR_START = ("xdut.vctrl", "xdut.xamp.stage2", "xdut.xamp.xrf.rb")
 INTEGRATOR_NODES = re.compile(r"^xdut\.(vctrl|xamp\.stage2|xamp\.xrf\.\w+)$")
 
+# Nodes that the pre-roll waits for: the references, the taps and the amplifier's inner
+# nodes. Logic nodes are left out, since inner nodes of the Schmitt triggers float on
+# leakage at ss_cold and sat 25 to 36 mV apart from section to section.
+QUIET_NODES = re.compile(r"^xdut\.(va|vhi|vlo|nbias|pbias|x(amp|div|arms|bias)\.\S+|xtwg\.(ota_\w+|ref_\w+|sense|dn_ref))$")
+
 
 @dataclass
 class Board:
@@ -30,7 +35,7 @@ class Board:
     vdd: float
     sensor: float
     ripple: tuple = None  # (period, delay) of a 100 mV peak-to-peak square, 1 ns edges
-    step: float = 0.5e-6  # largest transient step
+    step: float = 0.2e-6  # largest transient step
     ramp: float = None  # s, rise of the supply and the bias current from zero
     sw_capacitance: float = 3e-12  # F, the SW pin and its wiring
 
@@ -74,7 +79,7 @@ def cell_files():
 # tolerances the duty of such runs scatters by 1e-4, and at ss_cold the triangle's
 # turns jitter by 0.2 us, since the comparators there carry sub-nA currents. The
 # charge tolerance also keeps the triangle's latch from ringing into runts on TRI.
-OPTIONS = ".option reltol=3e-5 chgtol=1e-16"
+OPTIONS = ".option reltol=1e-5 chgtol=1e-17"
 COARSE = ".option reltol=1e-4"  # for runs that only bring a circuit near a state, never for a measured duty
 
 
@@ -153,9 +158,8 @@ class Runner:
         and VCTRL where it slices the last run's triangle at the given duty, both scaled.
         The triangle's turns lie off the quarter points of VDD by tens of mV at the
         corners, and a start that far from balance cost the search several runs at ff_hot.
-        This goes on for at least the first count of runs
-        and at most the second, until no other node moves by more than quiet between two
-        sections. At ss_cold the divider's taps, charged by the comparators' kickback
+        This goes on for at least the first count of runs and at most the second, until no
+        node of QUIET_NODES moves by more than quiet between two sections. At ss_cold the divider's taps, charged by the comparators' kickback
         through diodes carrying 0.1 nA, take several milliseconds to settle this way.
         """
         vdd = self.board.vdd
@@ -168,9 +172,10 @@ class Runner:
             target = np.array([record.state["xdut.va"], low + duty * (high - low)]) * scale
             previous = record.state
             record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods, 1.15)
-            change = max(abs(record.state[name] - previous[name]) for name in previous
-                         if not (SNS_NODES.match(name) or INTEGRATOR_NODES.match(name)))
-            print(f"* {self.folder.name} centring run {self.count}: largest change of a fast node {change * 1e6:.1f} uV", flush=True)
+            change, node = max((abs(record.state[name] - previous[name]), name) for name in previous
+                               if QUIET_NODES.match(name) and not INTEGRATOR_NODES.match(name))
+            print(f"* {self.folder.name} centring run {self.count}: largest change of a fast node {change * 1e6:.1f} uV "
+                  f"({node})", flush=True)
             if count + 1 >= least and change < quiet:
                 break
         self.anchor = record.state

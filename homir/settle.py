@@ -24,7 +24,9 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
     run(state, periods) returns the state at the last top turn and the duty over
     those periods. The search stops when the predicted duty change of a Newton
     update, grad(D) . dx, is below duty_tol of the duty. A window run from the
-    settled state must then agree with the predicted duty within window_tol.
+    settled state must then agree with the predicted duty within window_tol, and
+    where it is as long as a search run, its own drift must call for an update
+    below duty_tol through the finite-difference Jacobian, or the search goes on.
     """
     start = np.asarray(start, dtype=float)
     if start.ndim != 1 or not np.all(np.isfinite(start)):
@@ -60,44 +62,66 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
         gradient[i] = (probe_duty - d) / step[i]
     runs = size + 1
 
-    # NEWTON WITH BROYDEN UPDATES
+    probed = jacobian.copy(), gradient.copy()
     while True:
-        dx = _newton_step(jacobian, g)
-        change = float(gradient @ dx)
-        predicted = d + change
-        relative = abs(change) / abs(predicted) if predicted else abs(change)
-        if abs(change) <= duty_tol * abs(predicted):
+        # NEWTON WITH BROYDEN UPDATES
+        while True:
+            dx = _newton_step(jacobian, g)
+            change = float(gradient @ dx)
+            predicted = d + change
+            relative = abs(change) / abs(predicted) if predicted else abs(change)
+            if abs(change) <= duty_tol * abs(predicted):
+                break
+            if runs >= max_runs:
+                raise SettleError(
+                    f"not settled after {runs} runs at state {x}: last update moves the duty by "
+                    f"{relative:.3e} of reading, limit {duty_tol:.1e}"
+                )
+
+            x_next = x + dx
+            end, d_next = shoot(x_next, periods)
+            runs += 1
+            g_next = end - x_next
+            jacobian += np.outer(g_next - g - jacobian @ dx, dx) / (dx @ dx)
+            gradient += (d_next - d - gradient @ dx) * dx / (dx @ dx)
+            x, g, d = x_next, g_next, d_next
+
+        # STABILITY OF THE SETTLED STATE
+        # A fixed point with a multiplier outside the unit circle is a periodic
+        # orbit that the circuit would leave, so it must never count as settled.
+        multipliers = np.sort(np.abs(np.linalg.eigvals(jacobian + np.eye(size))))
+        if multipliers[-1] >= 1:
+            raise SettleError(f"settled state is unstable, map multipliers {multipliers}")
+
+        # WINDOW
+        settled = x + dx
+        end, window = shoot(settled, window_periods)
+        agreement = (window - predicted) / predicted if predicted else window
+        if not abs(window - predicted) <= window_tol * abs(predicted):
+            raise SettleError(
+                f"window duty {window:.7f} disagrees with predicted {predicted:.7f} by {agreement:.3e} of reading, "
+                f"limit {window_tol:.1e}"
+            )
+        if window_periods != periods:
+            break
+
+        # Broyden updates after a long step can leave the slow direction of the Jacobian
+        # too steep, and the stop rule then holds short of the fixed point, where the
+        # window still agrees because the slow mode hardly moves in it. The window is a
+        # run of the map too, so its drift through the probed Jacobian must call for less
+        # than the stop as well; otherwise the search goes on from there.
+        g_window = end - settled
+        change_window = float(probed[1] @ _newton_step(probed[0], g_window))
+        if abs(change_window) <= duty_tol * abs(window):
             break
         if runs >= max_runs:
             raise SettleError(
-                f"not settled after {runs} runs at state {x}: last update moves the duty by "
-                f"{relative:.3e} of reading, limit {duty_tol:.1e}"
+                f"not settled after {runs} runs at state {settled}: the window's drift calls for "
+                f"{abs(change_window) / abs(window):.3e} of reading, limit {duty_tol:.1e}"
             )
-
-        x_next = x + dx
-        end, d_next = shoot(x_next, periods)
         runs += 1
-        g_next = end - x_next
-        jacobian += np.outer(g_next - g - jacobian @ dx, dx) / (dx @ dx)
-        gradient += (d_next - d - gradient @ dx) * dx / (dx @ dx)
-        x, g, d = x_next, g_next, d_next
-
-    # STABILITY OF THE SETTLED STATE
-    # A fixed point with a multiplier outside the unit circle is a periodic
-    # orbit that the circuit would leave, so it must never count as settled.
-    multipliers = np.sort(np.abs(np.linalg.eigvals(jacobian + np.eye(size))))
-    if multipliers[-1] >= 1:
-        raise SettleError(f"settled state is unstable, map multipliers {multipliers}")
-
-    # WINDOW
-    settled = x + dx
-    _, window = shoot(settled, window_periods)
-    agreement = (window - predicted) / predicted if predicted else window
-    if not abs(window - predicted) <= window_tol * abs(predicted):
-        raise SettleError(
-            f"window duty {window:.7f} disagrees with predicted {predicted:.7f} by {agreement:.3e} of reading, "
-            f"limit {window_tol:.1e}"
-        )
+        x, g, d = settled, g_window, window
+        jacobian, gradient = probed[0].copy(), probed[1].copy()
 
     return Settled(
         state=settled,

@@ -374,11 +374,11 @@ FINGER = 5.0                    # every switch device is drawn in 5 um fingers
 # name, gate length, fingers, gate net, source and drain nets from the left
 SWITCH_N = [
     ("MN", 0.25, 8, "PH", ["VSS", "SW"]),
-    ("MNP", 0.15, 4, "PRE", ["VPRE", "SW"]),
+    ("MNP", 0.15, 12, "PRE", ["VPRE", "SW"]),
 ]
 SWITCH_P = [
     ("MP", 0.25, 2, "PHB", ["VSS", "SW"]),
-    ("MPP", 0.15, 8, "PREB", ["VPRE", "SW"]),
+    ("MPP", 0.15, 24, "PREB", ["VPRE", "SW"]),
 ]
 DEVICE_GAP = 1.0
 BUS_GAP = 0.4                   # wide met2 needs 0.28

@@ -204,3 +204,41 @@ def test_run_returning_a_garbled_state_raises():
 
     with pytest.raises(SettleError, match="returned state"):
         settle(run, FIXED, STEP, 10)
+
+
+# WINDOW DRIFT
+
+class Kicked(Loop):
+    """Linear loop whose end state is pushed once, on the given call."""
+
+    def __init__(self, kick, call):
+        super().__init__()
+        self.kick = np.asarray(kick)
+        self.call = call
+
+    def __call__(self, state, periods):
+        end, duty = super().__call__(state, periods)
+        if len(self.calls) == self.call:
+            end = end + self.kick
+        return end, duty
+
+
+@pytest.mark.parametrize("kick", [[0.0, 3e-3], [0.0, -3e-3], [3e-3, 0.0]])
+def test_window_that_drifts_sends_the_search_on(kick):
+    # The fifth call is the window. Its pushed end state looks like an unsettled loop,
+    # so the search must take it as a run and settle again.
+    loop = Kicked(kick, 5)
+    result = settle(loop, FIXED + [0.05, -0.03], STEP, 10)
+
+    assert result.runs > 4
+    assert len(loop.calls) == result.runs + 1
+    assert result.state == pytest.approx(FIXED, abs=1e-9)
+    assert result.duty == pytest.approx(DUTY, rel=1e-9)
+
+
+def test_window_drift_within_the_stop_passes():
+    loop = Kicked([1e-7, 1e-7], 5)
+    result = settle(loop, FIXED + [0.05, -0.03], STEP, 10)
+
+    assert result.runs == 4
+    assert len(loop.calls) == 5

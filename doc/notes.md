@@ -33,22 +33,54 @@ Each entry is a failure met while building the readout, with its cause and the f
 - At ss_cold the divider's taps are charged by the comparators' kickback through diodes carrying 0.1 nA and settle over several milliseconds, so a settled state built on taps from the operating point drifted in the search's window. The pre-roll now repeats, re-centred each time, until no node outside the two slow states moves by more than 20 uV between sections, which took four to five runs of four periods.
 - In the first whole sign-off run the ripple bench (one search, then five runs of two periods with 1 ns ripple edges) ran past the sign-off's default of 30 minutes at tt and at ss_cold, with eight such jobs sharing the machine. The settled-loop benches now have 90 minutes each.
 - In the same run the supply bench failed at ff_hot: at 1.62 V, ff and 105 C the search stopped after eight runs of ten periods with its last update still moving the duty by 0.020 %, against 0.005 %. A slow loop mode there changes little over ten periods, so the search's view of it is noisy. An earlier trial with twenty-period runs converged at that point. The row stays open until the search is made to converge there.
-- The search's cost per period was profiled at tt and 200 kOhm: ten periods from one pre-rolled state, one ngspice thread, with the machine fully loaded (commit e10c247). Nine points in ten lie within 2 us of an edge of the switch phase or of TRI, where each edge takes 370 to 700 steps under 0.1 ns, so the tolerances and not the step limit set the cost. ngspice's itl4 changed nothing there, and abstol of 1e-11 A moved the duty by 0.3 %. The search now runs at a 0.5 us step limit, reltol 3e-5 and chgtol 1e-16, which cost 36 % less for 0.0016 % of duty.
+- The search's cost per period was profiled at tt and 200 kOhm: ten periods from one pre-rolled state, one ngspice thread, with the machine fully loaded (commit e10c247). Nine points in ten lie within 2 us of an edge of the switch phase or of TRI, where each edge takes 370 to 700 steps under 0.1 ns, so the tolerances and not the step limit set the cost. ngspice's itl4 changed nothing there, and abstol of 1e-11 A moved the duty by 0.3 %. At a 0.5 us step limit, reltol 3e-5 and chgtol 1e-17 (31 % less) the settled duty at tt stayed within 0.0006 % of the one before, but at ss_cold and 1.62 V the map scattered by about 0.5 mV on SNS from run to run and the search did not settle in eight runs. The search therefore keeps a 0.2 us step limit, reltol 1e-5 and chgtol 1e-17, and the time was saved elsewhere (below).
 
 | Step limit | Options | Points per period | CPU s per period | Duty over ten periods | Change |
 |---|---|---|---|---|---|
-| 0.2 us | reltol 1e-5, chgtol 1e-17 (before) | 4509 | 16.6 | 0.403792409 | |
+| 0.2 us | reltol 1e-5, chgtol 1e-17 (kept) | 4509 | 16.6 | 0.403792409 | |
 | 0.5 us | reltol 1e-5, chgtol 1e-17 | 3848 | 14.5 | 0.403787581 | -0.0012 % |
 | 1 us | reltol 1e-5, chgtol 1e-17 | 2718 | 10.6 | 0.406172274 | +0.59 % |
 | 2 us | reltol 1e-5, chgtol 1e-17 | 1536 | 6.5 | 0.398587523 | -1.29 % |
 | 0.5 us | reltol 1e-5, chgtol 1e-16 | 3073 | 12.5 | 0.403786128 | -0.0016 % |
 | 0.5 us | reltol 3e-5, chgtol 1e-17 | 2894 | 11.5 | 0.403784010 | -0.0021 % |
-| 0.5 us | reltol 3e-5, chgtol 1e-16 (now) | 2356 | 10.6 | 0.403785785 | -0.0016 % |
+| 0.5 us | reltol 3e-5, chgtol 1e-16 | 2356 | 10.6 | 0.403785785 | -0.0016 % |
 | 0.5 us | reltol 1e-4, chgtol 1e-17 | 2120 | 9.1 | 0.403781286 | -0.0028 % |
 | 0.5 us | reltol 1e-4 | 890 | 5.5 | 0.403064626 | -0.18 % |
 | 0.5 us | reltol 1e-5, chgtol 1e-17, trtol 20 | 2453 | 10.8 | 0.403201344 | -0.15 % |
 
-- A pre-roll at reltol 1e-4 alone cost half as much, but one of its runs at tt put a runt of 0.23 us on TRI at a top turn, the triangle's latch ringing numerically as it did before Gear and the charge tolerance were set. Every run of the search and its pre-roll keeps reltol 3e-5 and chgtol 1e-16.
+- A pre-roll at reltol 1e-4 alone cost half as much, but one of its runs at tt put a runt of 0.23 us on TRI at a top turn, the triangle's latch ringing numerically as it did before Gear and the charge tolerance were set. The pre-roll keeps the search's tolerances.
+- chgtol of 1e-16 C let the triangle's period jitter again at ss_cold, so that the nodes at the section moved by 3.9 mV from run to run.
 - The search at ff_hot and 1.62 V failed because it started too far from balance. The pre-roll put VCTRL where an ideal triangle from VDD/4 to 3 VDD/4 gives the nominal duty, but the turns there lie about 16 mV lower, so the start was 4.5 % of duty away and the Broyden updates needed more than the eight runs allowed. VCTRL is now set from the triangle measured in each pre-roll run. The same search then settled at both supplies in six runs.
 - Benches on a function window, a current or runs compared from one state (convert, power, ripple) stop at a 0.1 % update, and their last search run, from the state the update was taken at, stands as the window. supply and settling keep the 0.005 % stop and a separate ten-period window.
 - The ripple bench runs its quiet window and its four phases from the settled state side by side, each in its own process with one ngspice thread, at the ripple's 0.1 us step.
+- At ss_cold the pre-roll used all eight of its runs at 1.62 V, because one node moved by 25 to 36 mV between sections: the inner node of a Schmitt trigger in the triangle generator, which floats on leakage there. The pre-roll now waits only for the references, the taps and the amplifier's inner nodes.
+- With the new tolerances the settling bench's search from 1 % above stopped 0.018 % of duty away from the one from below, twice, with its last update at 0.002 % and its window agreeing. Its first Newton step had overshot by 15 mV on SNS, and the Broyden updates after it left the Jacobian too steep along the slow mode, so the update looked small while VCTRL was still 68 uV off. The window's drift over its ten periods showed it. The window is now also taken as a run of the map: its drift, through the Jacobian from the finite differences, must call for an update below the stop, or the search goes on from the window. A search may take ten runs.
+- The start-up run at 50 kOhm, saved from power-up at commit e10c247, had its duty within the 10 % window from 10 ms and within 1 % of its end value from about 24 ms, and put a runt of 0.26 us on TRI at 29 ms, which the window from 50 ms had never shown. The run now ends at 30 ms, with the charge tolerance of the settled benches set, which the triangle's latch needs.
+
+## Layout
+
+- The input pair was first drawn as one diffusion of 30 um fingers. Magic's full rules refused it under LU.3, because the middle of a 30 um p+ finger lies 15 um from any tap. The row is now D, AB, BA, D, each group on its own diffusion with an n-tap column between groups, so every p+ point is within 14.7 um of a tap. A longer gate would break the rule again.
+- In the switch's 5 um fingers a centred licon array left li.5 short (0.075 um against 0.08 um at the finger ends). The licon columns now keep 0.08 um from the diffusion ends.
+- A res_high_po segment is drawn as the kit's generator draws one: 2.08 um poly heads with three 0.19 x 2 um licon slots, and li reaching 0.08 um onto the body. Magic takes l from the resistor marker (66/13), so the marker is drawn exactly 383 um long.
+- The pair's n-well adds about 0.5 pF from BODY to VSS, and in the amplifier BODY is the tail. The pair's inputs and drains carry 29 to 34 fF each after extraction, against the 5 fF estimated before.
+- In the pair bench a 100 MOhm shunt across the 30 nA tail source added 6 nA. The shunt is now 1 GOhm.
+- In ngspice a second `op` starts a new plot, so values from the first are read as `op1.NAME`.
+
+## SW precharge
+
+- A gate that closes on SW only while it rises would leave SW following the SNS ramp through the thermistor for the rest of the off-time, taking (1 - D) C_SW / C_L of the reading, 0.009 % per pF at 50 kOhm. The gate therefore stays closed for the whole off-time and the buffer follows SNS, with its input pair and mirror chopped by TRI, whose edge halves each off-time.
+- Plain pfet chop switches stalled SW at 0.8 V, where they barely conduct at ss_cold. They are transmission gates with an lvt pfet.
+- The boost mirrors first ran from the shared NBIAS and kicked it by 30 mV at each boost, through the channel charge of drains that collapse while the boost is off. They now have a local 100 nA diode with a capacitor, which kicks by about 4 mV.
+- In the precharge bench's AC run, an operating point with SNS held only by resistors latched with VPRE at the rail: an input common mode above about 1.4 V collapses the nfet pair, and SNS then follows VPRE through the thermistor. In the transient check from either rail the buffer came back to mid-supply at every corner.
+- The buffer's output stage gate node sits 26 to 49 mV lower while boosted than at rest, so each boost end leaves 14 to 18 mV on SW that decays over 10 to 40 us. With a 1 mV systematic offset from narrow mirror pfets, this makes the mean of V(SNS) - V(SW) over the off-time 4 to 14 mV, far above the 30 uV aimed at and larger than the Miller lag of about 1 mV. Such a lag shifts the reading by R_ref (1 - D) lag / V_SNS, several % at 50 kOhm, which trim would remove only at 27 C.
+- A feed-forward capacitor from SNS into the first stage's output doubled the Miller current instead of cancelling it. Into the mirror's diode node it cut the lag from +1.0 to -0.2 mV at tt, but the mirror pole then fell near crossover and the boosted phase margin dropped to 34 degrees.
+- Building every sink, the tail and the boost from one nfet unit as separate identical instances (the kit's model refuses m on these devices) brought the boosted and resting levels within 0.5 mV, but that variant reached 0.0075 % per pF at ss_cold.
+- A gate three times wider took the charge per pF at ss_cold from 0.0054 to 0.0036 %, and two slow inverters before PH's NAND widened break before make from 0.1 to 0.2 ns to 0.8 to 1.4 ns.
+- With the buffer in the top, one search run of five periods took about 5 minutes at tt on the loaded machine, three to four times the loop without it, and the start-up bench ran past 40 minutes. Together with the lag above, this kept the buffer out of the top for now: the gate is held off there and SW still charges from SNS.
+
+## Block benches
+
+- The comparator's gain node follows VDD at about 0.55 V/V through its pfet side, while the output inverter's threshold moves about 0.41 V/V, which referred 0.3 to 0.5 mV of the 1 MHz ripple to its decision. A comparator run from VDD through about 200 kOhm and 10 pF, with a filtered NBIAS and a local pfet bias, brought it to 0.10 to 0.13 mV, and the filter had to cover the pfet tail too. With it the triangle generator's NOR latch flipped once at ss_cold with both Schmitt outputs low, so it was not adopted.
+- The triangle's up and down slopes differ by 1.0 to 1.6 % without mismatch, from the mirrors' drain voltages, and by up to 8.4 % over eight mismatch samples, because the mirrors run in weak inversion at about 90 nA.
+- The reference loop of the triangle generator cannot be broken inside the cell, so its AC bench repeats the reference device for device and checks the copy's operating point against a powered-up instance of the cell (within 1.5 mV).
+- A deck's own `.param vdd=1.8` wins when the deck is run by hand in ngspice. The sign-off repeats the corner's parameters after the deck, so there the corner wins.
