@@ -1,7 +1,7 @@
 homir SW precharge, charge drawn from SNS against SW capacitance
 .include spice/homir_bias.spice
 .include spice/homir_switch.spice
-.include spice/homir_driver.spice
+.include spice/homir_predriver.spice
 .include spice/homir_prebuf.spice
 
 * PARAMETERS
@@ -43,7 +43,7 @@ VTRI tri_src 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 RTRI tri_src tri 10k
 
 * DUT
-XDRV cmp ph phb pwm pre preb vdd 0 homir_driver
+XDRV cmp ph phb pwm pre preb vdd 0 homir_predriver
 XSW sw ph phb pre preb vpre vdd 0 homir_switch
 XBUF sns vpre vpre pre tri nbias pbias vdd_buf 0 homir_prebuf
 CPWM pwm 0 20f

@@ -4,6 +4,11 @@ homir_twg start-up from a supply ramp, frequency and levels
 .include spice/homir_divider.spice
 .include spice/homir_twg.spice
 
+* OPTIONS
+* The latch nodes hold a few fF, less charge than the default chgtol, and at reltol 1e-4
+* the latch was seen to flip for a single step with both set and reset low.
+.option chgtol=1e-17
+
 * PARAMETERS
 .param vdd=1.8
 .param tstop=2m

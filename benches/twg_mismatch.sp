@@ -10,6 +10,11 @@ homir_twg up and down slopes, frequency and levels in one mismatch sample
 .csparam vdd={vdd}
 .csparam tstop={tstop}
 
+* The latch nodes hold a few fF, less charge than the default chgtol, so the time-step
+* control does not follow them. At reltol 1e-4 the latch was seen to flip for a single
+* step with both set and reset low. A tighter charge tolerance removes these runts.
+.option chgtol=1e-17
+
 * SUPPLY
 VSUP vsup 0 PWL(0 0 10u {vdd})
 RSUP vsup vdd 1
@@ -49,7 +54,7 @@ let falls = mean(edges gt 0.5)*length(edges)
 let first = falls - 1
 meas tran t_first when v(tri)=$&half fall=$&first
 meas tran t_last when v(tri)=$&half fall=$&falls
-meas tran t_bottom when v(tri)=$&half rise=$&falls
+meas tran t_bottom when v(tri)=$&half rise=1 td=$&t_first
 let f_tri_hz = 1/(t_last - t_first)
 meas tran v_top max v(triv) from=$&t_first to=$&t_last
 meas tran v_bottom min v(triv) from=$&t_first to=$&t_last

@@ -47,10 +47,18 @@ XR2 ref_r1 ref_r2 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 XR3 ref_r2 ref_r3 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 XR4 ref_r3 ref_r4 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 XR5 ref_r4 0 0 sky130_fd_pr__res_high_po w=0.35 l=1000
-XPR ref_d ref_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUP mirror_up ref_d up_top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPDN dn_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNDN dn_ref dn_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR ref_d ref_d pr_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPUP mirror_up ref_d up_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPDN dn_ref ref_d pdn_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNDN dn_ref dn_ref ndn_src 0 sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPR1 vdd pr_mid 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+XRPR2 pr_mid pr_src 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+XRUP1 up_top up_mid 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+XRUP2 up_mid up_src 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+XRPD1 vdd pdn_mid 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+XRPD2 pdn_mid pdn_src 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+XRND1 ndn_src ndn_mid 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+XRND2 ndn_mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 XSUP up_top 0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VUP mirror_up 0 {vdd/2}
 CW1 ota_tail 0 3f
@@ -62,6 +70,10 @@ CW6 sense 0 3f
 CW7 ref_d 0 3f
 CW8 dn_ref 0 3f
 CW9 up_top 0 3f
+CW22 pr_src 0 3f
+CW23 up_src 0 3f
+CW24 pdn_src 0 3f
+CW25 ndn_src 0 3f
 
 * LOOP BREAK
 * The inductor closes the loop at DC and opens it for the sweep. The follower's gate is a

@@ -14,7 +14,7 @@ XSW SW PH PHB VSS VDD VSS VDD VSS homir_switch
 * LOOP
 XAMP SNS VA VCTRL VHI VLO NBIAS PBIAS VDD VSS homir_amp
 XCMP VCTRL TRIV CMP NBIAS PBIAS VDD VSS homir_comp
-XDRV CMP PH PHB PWM PRE PREB VDD VSS homir_driver
+XDRV CMP PH PHB PWM VDD VSS homir_driver
 
 * TRIANGLE
 XDIV VHI VLO VDD VSS homir_divider

@@ -25,15 +25,31 @@ XR4 ref_r3 ref_r4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR5 ref_r4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * CURRENT MIRRORS
-* long lvt and nfet for matching of the up and down currents, and headroom at ss_cold
-XPR ref_d ref_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUP TRIV ref_d up_top VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPDN dn_ref ref_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNDN dn_ref dn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNUP TRIV dn_ref dn_bot VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long lvt and nfet for headroom at ss_cold, wide for matching of the up and down currents
+XPR ref_d ref_d pr_src VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPUP TRIV ref_d up_src VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPDN dn_ref ref_d pdn_src VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNDN dn_ref dn_ref ndn_src VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNUP TRIV dn_ref nup_src VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SOURCE DEGENERATION
+* Two of the reference's 1 MOhm segments under each mirror device drop VDD/10 (0.16 V at
+* ss_cold), several times 1/(gm/I) of the devices, which cuts the threshold mismatch of
+* the up and down currents and their drain-voltage error. VDD/4 - VDD/10 is left across
+* each output device at the ends of TRIV.
+XRPR1 VDD pr_mid VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRPR2 pr_mid pr_src VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRUP1 up_top up_mid VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRUP2 up_mid up_src VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRPD1 VDD pdn_mid VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRPD2 pdn_mid pdn_src VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRND1 ndn_src ndn_mid VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRND2 ndn_mid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRNU1 nup_src nup_mid VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRNU2 nup_mid dn_bot VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * SWITCHES
-* In the sources, so that each sees a full gate drive whatever TRIV is. Sized to drop
+* At the rails, so that each sees a full gate drive whatever TRIV is. Sized to drop
 * about a millivolt at most at 90 nA.
 XSUP up_top fall VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSDN dn_bot fall VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,7 +61,7 @@ XCOSC2 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCOSC3 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCOSC4 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCOSC5 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCOSC6 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=23.3
+XCOSC6 TRIV VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=20.7
 
 * THRESHOLD COMPARATORS
 XHI TRIV VHI above_slow NBIAS PBIAS VDD VSS homir_comp
@@ -103,6 +119,11 @@ CW7 ref_d VSS 3f
 CW8 dn_ref VSS 3f
 CW9 up_top VSS 3f
 CW10 dn_bot VSS 3f
+CW22 pr_src VSS 3f
+CW23 up_src VSS 3f
+CW24 pdn_src VSS 3f
+CW25 ndn_src VSS 3f
+CW26 nup_src VSS 3f
 CW11 TRIV VSS 10f
 CW12 above VSS 3f
 CW13 below VSS 3f

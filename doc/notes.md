@@ -84,3 +84,6 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The triangle's up and down slopes differ by 1.0 to 1.6 % without mismatch, from the mirrors' drain voltages, and by up to 8.4 % over eight mismatch samples, because the mirrors run in weak inversion at about 90 nA.
 - The reference loop of the triangle generator cannot be broken inside the cell, so its AC bench repeats the reference device for device and checks the copy's operating point against a powered-up instance of the cell (within 1.5 mV).
 - A deck's own `.param vdd=1.8` wins when the deck is run by hand in ngspice. The sign-off repeats the corner's parameters after the deck, so there the corner wins.
+- The triangle's slope mismatch came mostly from the nfet mirror pair, since the lvt pfets run in moderate inversion. Each mirror device now has two 1 MOhm segments of source degeneration, the reference's own resistor, so the drop is VDD/10 and follows the supply, and the devices are four times wider. Over eight samples the slopes now differ by at most 1.24 % at ss_cold and 1.34 % at ff_hot, where they reached 8.4 % and 6.0 %. The last plate of C_OSC was trimmed from l=23.3 to 20.7 um to bring f_TRI back to 5 kHz at tt.
+- The runts on TRI seen at ss_cold in one mismatch sample and with the filtered comparator were numerical. In one 19 ns step the latch jumped to its other state with both its inputs low and jumped back on the next. The latch nodes hold a few fF, less charge than the default chgtol, so the step control does not follow them. chgtol of 1e-17 C removed the jump, so every bench that runs the triangle generator sets it.
+- The precharge phases in the driver (two slow inverters before PH's NAND and the inverters for PRE and PREB) made the whole loop 55 % slower to simulate per period. While the buffer stays out of the top, the top keeps the plain driver, and the driver with the precharge phases is its own cell, homir_predriver, run in the precharge bench.
