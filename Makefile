@@ -6,7 +6,7 @@ CORNER ?= tt
 
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: sim test pytest signoff layout layout-plot bench crossings sw-capacitance lock clean
+.PHONY: sim test pytest signoff layout layout-plot bench crossings sw-capacitance recovery recovery-corners lock clean
 
 # whole readout from power-up at the typical corner
 sim:
@@ -40,6 +40,13 @@ crossings: layout
 # the whole loop settled at 200 kOhm with 3 and 15 pF on SW, at tt
 sw-capacitance: layout
 	signoff sim sweeps/sweeps.toml sw_capacitance --corner tt
+
+# time to a valid reading after power-up and after an open or shorted sensor
+recovery:
+	$(PYTHON) sweeps/recovery.py doc/recovery.md --set tt --jobs 5
+
+recovery-corners:
+	$(PYTHON) sweeps/recovery.py doc/recovery_corners.md --set corners --jobs 4
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

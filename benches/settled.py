@@ -18,7 +18,7 @@ from homir.settle import settle  # noqa: E402
 SENSOR = 200e3
 WINDOW = 10  # periods of the window that the settled duty is taken over
 STEP = (2e-3, 2e-3)  # V, finite-difference steps on SNS and VCTRL
-MAX_RUNS = 10  # search runs, the window counting as one where the search goes on from it
+MAX_RUNS = 12  # search runs, the window counting as one where the search goes on from it
 SPREAD = 0.01  # the convert bench starts 1 % above and 1 % below
 RIPPLE_PHASES = (0.0, 0.25, 0.5, 0.75)  # of a ripple cycle
 RIPPLE_PERIODS = 2

@@ -26,7 +26,7 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
     update, grad(D) . dx, is below duty_tol of the duty. A window run from the
     settled state must then agree with the predicted duty within window_tol, and
     where it is as long as a search run, its own drift must call for an update
-    below duty_tol through the finite-difference Jacobian, or the search goes on.
+    below window_tol through the finite-difference Jacobian, or the search goes on.
     """
     start = np.asarray(start, dtype=float)
     if start.ndim != 1 or not np.all(np.isfinite(start)):
@@ -109,15 +109,15 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
         # too steep, and the stop rule then holds short of the fixed point, where the
         # window still agrees because the slow mode hardly moves in it. The window is a
         # run of the map too, so its drift through the probed Jacobian must call for less
-        # than the stop as well; otherwise the search goes on from there.
+        # than the window's tolerance as well; otherwise the search goes on from there.
         g_window = end - settled
         change_window = float(probed[1] @ _newton_step(probed[0], g_window))
-        if abs(change_window) <= duty_tol * abs(window):
+        if abs(change_window) <= window_tol * abs(window):
             break
         if runs >= max_runs:
             raise SettleError(
                 f"not settled after {runs} runs at state {settled}: the window's drift calls for "
-                f"{abs(change_window) / abs(window):.3e} of reading, limit {duty_tol:.1e}"
+                f"{abs(change_window) / abs(window):.3e} of reading, limit {window_tol:.1e}"
             )
         runs += 1
         x, g, d = settled, g_window, window

@@ -124,22 +124,33 @@ Wall time of each bench run. Every ngspice run is single-threaded, so this is al
 
 ## Running it
 
-The project needs `signoff`, the project's sign-off command, installed on the machine, together with ngspice 45 and its shared library (`libngspice.so`), and Python 3 with numpy, scipy and pytest. Only a run of `signoff run signoff/homir.toml` that ends in SIGNOFF PASS is signed off. While items stay open in `signoff/pending` the run ends in SIGNOFF OPEN.
+The project needs `signoff`, the project's sign-off command, installed on the machine, together with ngspice 45 and its shared library (`libngspice.so`), KLayout's Python module in `$PYTHON_EXE` (`/opt/eda/bin/python`), Magic and netgen, and Python 3 with numpy, scipy and pytest. Only a run that ends in SIGNOFF PASS is signed off. While items stay open in `signoff/pending` the run ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole readout from power-up at 50 kOhm, typical corner |
-| `make test` | the pytest cases, then the whole sign-off |
+| `make test` | the pytest cases, the drawn cells, then the whole sign-off of every configuration in `signoff/` |
+| `make layout` | draws the core cells into `build/gds` |
 | `make bench BENCH=convert CORNER=ss_cold` | one bench at one corner |
+| `make sim` | the whole readout from power-up at 50 kOhm, typical corner |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, into `doc/crossings.md` |
+| `make sw-capacitance` | the loop settled at 200 kOhm with 3 and 15 pF on SW, at tt |
+| `make recovery`, `make recovery-corners` | the time to a reading within 0.1 % after power-up and after an open or shorted sensor |
 
-A whole sign-off took about 40 minutes on 8 cores in the run named under Results (the spec check alone 2255 s), which is above the 30 minutes aimed at for CI. The settled-loop benches take most of it, and on a 2-core machine the same run would take well over an hour.
+The configurations are `signoff/homir.toml` (kind models, with every row of the specification and our own rows) and one configuration of kind analog for each drawn cell (`homir_arms`, `homir_pair`, `homir_switch`), which checks its DRC, LVS and extraction and holds one row on that cell alone.
 
-The settled-loop benches (convert, settling, supply, ripple, power) do not wait for the loop, whose slow mode has a time constant near 15 ms at 200 kOhm. They find its periodic steady state by Newton shooting on SNS and VCTRL (`homir/settle.py`, driven through ngspice's shared library by `homir/loop.py`). Each run starts from a full set of node voltages at a section 10 us before a top turn, with every node moved along the slow manifold fitted to earlier sections. The search stops when an update moves the duty by less than 0.005 %, and a following ten-period window must agree within 0.01 %. It takes at most eight runs after a pre-roll and fails when it does not converge. The settling bench starts it 1 % above and 1 % below the ideal balance and compares the two results.
+The settled-loop benches (convert, settling, supply, ripple, power) do not wait for the loop, whose slow mode has a time constant near 15 ms at 200 kOhm. They find its periodic steady state by Newton shooting on SNS and VCTRL (`homir/settle.py`, driven through ngspice's shared library by `homir/loop.py`). Each run starts from a full set of node voltages at a section 10 us before a top turn, with every node moved along the slow manifold fitted to earlier sections. A pre-roll first brings the references, the taps and the amplifier's inner nodes to rest, with VCTRL placed where it slices the measured triangle at the nominal duty. The supply and settling benches stop when an update moves the duty by less than 0.005 % and a following ten-period window agrees within 0.01 %, and the window's own drift must call for less than 0.01 % as well. convert, power and ripple only need a function window, a current, or runs compared from one state, so they stop at 0.1 % with five-period search runs. A search takes at most twelve runs after its pre-roll and fails when it does not converge. The ripple bench runs its quiet window and four ripple phases side by side, each in a process of its own.
 
-Every run uses Gear integration and a gmin of 1e-15 S, and the settled-loop benches also set reltol to 1e-5 and chgtol to 1e-17 C. The reasons are in `doc/notes.md`.
+Every run uses Gear integration and a gmin of 1e-15 S. The settled-loop benches set reltol to 1e-5 and chgtol to 1e-17 C with a 0.2 us step limit, and every bench that runs the triangle generator sets the same charge tolerance. The reasons, with the profile of the search's cost, are in `doc/notes.md`.
 
 The tests use numpy, scipy and pytest, and `doc/plots.py` uses matplotlib. Every package named by the specification is served by the registries here, so none is replaced.
 
 ## Layout
 
-Nothing is drawn yet. The ratio arms, the switch and the input pair will be drawn by one klayout.db script, checked in Magic and netgen, and simulated after extraction.
+The ratio arms, the input pair and the switch are drawn by one klayout.db script, `layout/core.py` (`make layout`), and checked by the sign-off in KLayout and Magic (DRC), netgen (LVS) and a capacitance-only extraction, which every bench of `signoff/homir.toml` then simulates in place of the schematic. `doc/layout_plot.py` makes the pictures below from the built GDS.
+
+- homir_arms: sixteen 62.5 kOhm segments of res_high_po, 2 um wide, in the row D U L L U (four times) D, so that both arms share one centroid, with a dummy at each end tied to the p-tap ring.
+- homir_pair: the two pfet_01v8_lvt halves in two fingers each, D AB BA D, in one n-well on BODY with n-tap columns between the groups, an n-tap ring and a p-tap ring on VSS.
+- homir_switch: the nfet and pfet of the switch, and the precharge transmission gate from VPRE to SW, with SW on a wide met2 plate between the rows.
+
+![homir_arms](doc/homir_arms.png) ![homir_pair](doc/homir_pair.png) ![homir_switch](doc/homir_switch.png)
+

@@ -54,7 +54,7 @@ Each entry is a failure met while building the readout, with its cause and the f
 - Benches on a function window, a current or runs compared from one state (convert, power, ripple) stop at a 0.1 % update, and their last search run, from the state the update was taken at, stands as the window. supply and settling keep the 0.005 % stop and a separate ten-period window.
 - The ripple bench runs its quiet window and its four phases from the settled state side by side, each in its own process with one ngspice thread, at the ripple's 0.1 us step.
 - At ss_cold the pre-roll used all eight of its runs at 1.62 V, because one node moved by 25 to 36 mV between sections: the inner node of a Schmitt trigger in the triangle generator, which floats on leakage there. The pre-roll now waits only for the references, the taps and the amplifier's inner nodes.
-- With the new tolerances the settling bench's search from 1 % above stopped 0.018 % of duty away from the one from below, twice, with its last update at 0.002 % and its window agreeing. Its first Newton step had overshot by 15 mV on SNS, and the Broyden updates after it left the Jacobian too steep along the slow mode, so the update looked small while VCTRL was still 68 uV off. The window's drift over its ten periods showed it. The window is now also taken as a run of the map: its drift, through the Jacobian from the finite differences, must call for an update below the stop, or the search goes on from the window. A search may take ten runs.
+- With the new tolerances the settling bench's search from 1 % above stopped 0.018 % of duty away from the one from below, twice, with its last update at 0.002 % and its window agreeing. Its first Newton step had overshot by 15 mV on SNS, and the Broyden updates after it left the Jacobian too steep along the slow mode, so the update looked small while VCTRL was still 68 uV off. The window's drift over its ten periods showed it. The window is now also taken as a run of the map: its drift, through the Jacobian from the finite differences, must call for an update below the window's 0.01 %, or the search goes on from the window. A search may take twelve runs, because at ss_cold the duty of a ten-period run scatters by about 0.01 % between states tens of uV apart, and the updates there hover near the stop.
 - The start-up run at 50 kOhm, saved from power-up at commit e10c247, had its duty within the 10 % window from 10 ms and within 1 % of its end value from about 24 ms, and put a runt of 0.26 us on TRI at 29 ms, which the window from 50 ms had never shown. The run now ends at 30 ms, with the charge tolerance of the settled benches set, which the triangle's latch needs.
 
 ## Layout
