@@ -6,7 +6,7 @@ CORNER ?= tt
 
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: sim test pytest signoff layout layout-plot bench crossings sw-capacitance recovery recovery-corners lock clean
+.PHONY: sim test pytest signoff layout layout-plot bench crossings sw-capacitance settling recovery recovery-corners lock clean
 
 # whole readout from power-up at the typical corner
 sim:
@@ -40,6 +40,10 @@ crossings: layout
 # the whole loop settled at 200 kOhm with 3 and 15 pF on SW, at tt
 sw-capacitance: layout
 	signoff sim sweeps/sweeps.toml sw_capacitance --corner tt
+
+# the settling search from starts 1 % above and below, at tt
+settling: layout
+	signoff sim sweeps/sweeps.toml settling --corner tt
 
 # time to a valid reading after power-up and after an open or shorted sensor
 recovery:

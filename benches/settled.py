@@ -33,6 +33,10 @@ RIPPLE_STEP = 0.1e-6  # two points on each half cycle of the ripple
 FINE_STOP = (5e-5, 1e-4, 10)
 COARSE_STOP = (1e-3, 2e-3, 5)
 
+# Largest change of a fast node between pre-roll sections, against each stop. A 0.1 %
+# stop is 0.4 mV of VCTRL, so the fast nodes need not rest to 20 uV for it.
+QUIET = {FINE_STOP: 20e-6, COARSE_STOP: 200e-6}
+
 
 def folder(name):
     return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
@@ -43,7 +47,7 @@ def settled(board, name, offset=0.0, stop=FINE_STOP):
     runner = Runner(board, folder(name))
     duty = board.sensor / R_REF
     # The search starts near the ideal balance, SNS at VA and the duty at R_sen/R_ref.
-    runner.start(duty, scale=1 + offset)
+    runner.start(duty, scale=1 + offset, quiet=QUIET[stop])
     duty_tol, window_tol, periods = stop
     result = settle(runner, runner.slow(runner.anchor), STEP, periods, window_periods=WINDOW, max_runs=MAX_RUNS,
                     duty_tol=duty_tol, window_tol=window_tol)

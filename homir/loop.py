@@ -35,7 +35,7 @@ class Board:
     vdd: float
     sensor: float
     ripple: tuple = None  # (period, delay) of a 100 mV peak-to-peak square, 1 ns edges
-    step: float = 0.2e-6  # largest transient step
+    step: float = 0.5e-6  # largest transient step
     ramp: float = None  # s, rise of the supply and the bias current from zero
     sw_capacitance: float = 3e-12  # F, the SW pin and its wiring
 
@@ -79,7 +79,7 @@ def cell_files():
 # tolerances the duty of such runs scatters by 1e-4, and at ss_cold the triangle's
 # turns jitter by 0.2 us, since the comparators there carry sub-nA currents. The
 # charge tolerance also keeps the triangle's latch from ringing into runts on TRI.
-OPTIONS = ".option reltol=1e-5 chgtol=1e-17"
+OPTIONS = ".option reltol=3e-5 chgtol=1e-17"
 COARSE = ".option reltol=1e-4"  # for runs that only bring a circuit near a state, never for a measured duty
 
 

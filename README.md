@@ -134,13 +134,14 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 | `make sim` | the whole readout from power-up at 50 kOhm, typical corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, into `doc/crossings.md` |
 | `make sw-capacitance` | the loop settled at 200 kOhm with 3 and 15 pF on SW, at tt |
+| `make settling` | the settling search from starts 1 % above and 1 % below, at tt |
 | `make recovery`, `make recovery-corners` | the time to a reading within 0.1 % after power-up and after an open or shorted sensor |
 
 The configurations are `signoff/homir.toml` (kind models, with every row of the specification and our own rows) and one configuration of kind analog for each drawn cell (`homir_arms`, `homir_pair`, `homir_switch`), which checks its DRC, LVS and extraction and holds one row on that cell alone.
 
-The settled-loop benches (convert, settling, supply, ripple, power) do not wait for the loop, whose slow mode has a time constant near 15 ms at 200 kOhm. They find its periodic steady state by Newton shooting on SNS and VCTRL (`homir/settle.py`, driven through ngspice's shared library by `homir/loop.py`). Each run starts from a full set of node voltages at a section 10 us before a top turn, with every node moved along the slow manifold fitted to earlier sections. A pre-roll first brings the references, the taps and the amplifier's inner nodes to rest, with VCTRL placed where it slices the measured triangle at the nominal duty. The supply and settling benches stop when an update moves the duty by less than 0.005 % and a following ten-period window agrees within 0.01 %, and the window's own drift must call for less than 0.01 % as well. convert, power and ripple only need a function window, a current, or runs compared from one state, so they stop at 0.1 % with five-period search runs. A search takes at most twelve runs after its pre-roll and fails when it does not converge. The ripple bench runs its quiet window and four ripple phases side by side, each in a process of its own.
+The settled-loop benches (convert, settling, supply, ripple, power) do not wait for the loop, whose slow mode has a time constant near 15 ms at 200 kOhm. They find its periodic steady state by Newton shooting on SNS and VCTRL (`homir/settle.py`, driven through ngspice's shared library by `homir/loop.py`). Each run starts from a full set of node voltages at a section 10 us before a top turn, with every node moved along the slow manifold fitted to earlier sections. A pre-roll first brings the references, the taps and the amplifier's inner nodes to rest, with VCTRL placed where it slices the measured triangle at the nominal duty. The supply bench and the settling check stop when an update moves the duty by less than 0.005 % and a following ten-period window agrees within 0.01 %, and the window's own drift must call for less than 0.01 % as well. convert, power and ripple only need a function window, a current, or runs compared from one state, so they stop at 0.1 % with five-period search runs. A search takes at most twelve runs after its pre-roll and fails when it does not converge. The ripple bench runs its quiet window and four ripple phases side by side, each in a process of its own.
 
-Every run uses Gear integration and a gmin of 1e-15 S. The settled-loop benches set reltol to 1e-5 and chgtol to 1e-17 C with a 0.2 us step limit, and every bench that runs the triangle generator sets the same charge tolerance. The reasons, with the profile of the search's cost, are in `doc/notes.md`.
+Every run uses Gear integration and a gmin of 1e-15 S. The settled-loop benches set reltol to 3e-5 and chgtol to 1e-17 C with a 0.5 us step limit, and every bench that runs the triangle generator sets the same charge tolerance. The reasons, with the profile of the search's cost, are in `doc/notes.md`.
 
 The tests use numpy, scipy and pytest, and `doc/plots.py` uses matplotlib. Every package named by the specification is served by the registries here, so none is replaced.
 

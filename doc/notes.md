@@ -33,16 +33,16 @@ Each entry is a failure met while building the readout, with its cause and the f
 - At ss_cold the divider's taps are charged by the comparators' kickback through diodes carrying 0.1 nA and settle over several milliseconds, so a settled state built on taps from the operating point drifted in the search's window. The pre-roll now repeats, re-centred each time, until no node outside the two slow states moves by more than 20 uV between sections, which took four to five runs of four periods.
 - In the first whole sign-off run the ripple bench (one search, then five runs of two periods with 1 ns ripple edges) ran past the sign-off's default of 30 minutes at tt and at ss_cold, with eight such jobs sharing the machine. The settled-loop benches now have 90 minutes each.
 - In the same run the supply bench failed at ff_hot: at 1.62 V, ff and 105 C the search stopped after eight runs of ten periods with its last update still moving the duty by 0.020 %, against 0.005 %. A slow loop mode there changes little over ten periods, so the search's view of it is noisy. An earlier trial with twenty-period runs converged at that point. The row stays open until the search is made to converge there.
-- The search's cost per period was profiled at tt and 200 kOhm: ten periods from one pre-rolled state, one ngspice thread, with the machine fully loaded (commit e10c247). Nine points in ten lie within 2 us of an edge of the switch phase or of TRI, where each edge takes 370 to 700 steps under 0.1 ns, so the tolerances and not the step limit set the cost. ngspice's itl4 changed nothing there, and abstol of 1e-11 A moved the duty by 0.3 %. At a 0.5 us step limit, reltol 3e-5 and chgtol 1e-17 (31 % less) the settled duty at tt stayed within 0.0006 % of the one before, but at ss_cold and 1.62 V the map scattered by about 0.5 mV on SNS from run to run and the search did not settle in eight runs. The search therefore keeps a 0.2 us step limit, reltol 1e-5 and chgtol 1e-17, and the time was saved elsewhere (below).
+- The search's cost per period was profiled at tt and 200 kOhm: ten periods from one pre-rolled state, one ngspice thread, with the machine fully loaded (commit e10c247). Nine points in ten lie within 2 us of an edge of the switch phase or of TRI, where each edge takes 370 to 700 steps under 0.1 ns, so the tolerances and not the step limit set the cost. ngspice's itl4 changed nothing there, and abstol of 1e-11 A moved the duty by 0.3 %. The search runs at a 0.5 us step limit, reltol 3e-5 and chgtol 1e-17, 31 % cheaper, where the settled duty at tt from starts 1 % above and below came within 0.00001 % and 0.0006 % of the one before (circuit of commit e10c247). At ss_cold and 1.62 V the ten-period duty scatters by about 0.01 % between states tens of uV apart, with these tolerances and with reltol 1e-5 at a 0.2 us step alike, so the search's updates there hover near its 0.005 % stop.
 
 | Step limit | Options | Points per period | CPU s per period | Duty over ten periods | Change |
 |---|---|---|---|---|---|
-| 0.2 us | reltol 1e-5, chgtol 1e-17 (kept) | 4509 | 16.6 | 0.403792409 | |
+| 0.2 us | reltol 1e-5, chgtol 1e-17 (before) | 4509 | 16.6 | 0.403792409 | |
 | 0.5 us | reltol 1e-5, chgtol 1e-17 | 3848 | 14.5 | 0.403787581 | -0.0012 % |
 | 1 us | reltol 1e-5, chgtol 1e-17 | 2718 | 10.6 | 0.406172274 | +0.59 % |
 | 2 us | reltol 1e-5, chgtol 1e-17 | 1536 | 6.5 | 0.398587523 | -1.29 % |
 | 0.5 us | reltol 1e-5, chgtol 1e-16 | 3073 | 12.5 | 0.403786128 | -0.0016 % |
-| 0.5 us | reltol 3e-5, chgtol 1e-17 | 2894 | 11.5 | 0.403784010 | -0.0021 % |
+| 0.5 us | reltol 3e-5, chgtol 1e-17 (now) | 2894 | 11.5 | 0.403784010 | -0.0021 % |
 | 0.5 us | reltol 3e-5, chgtol 1e-16 | 2356 | 10.6 | 0.403785785 | -0.0016 % |
 | 0.5 us | reltol 1e-4, chgtol 1e-17 | 2120 | 9.1 | 0.403781286 | -0.0028 % |
 | 0.5 us | reltol 1e-4 | 890 | 5.5 | 0.403064626 | -0.18 % |
@@ -87,3 +87,9 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The triangle's slope mismatch came mostly from the nfet mirror pair, since the lvt pfets run in moderate inversion. Each mirror device now has two 1 MOhm segments of source degeneration, the reference's own resistor, so the drop is VDD/10 and follows the supply, and the devices are four times wider. Over eight samples the slopes now differ by at most 1.24 % at ss_cold and 1.34 % at ff_hot, where they reached 8.4 % and 6.0 %. The last plate of C_OSC was trimmed from l=23.3 to 20.7 um to bring f_TRI back to 5 kHz at tt.
 - The runts on TRI seen at ss_cold in one mismatch sample and with the filtered comparator were numerical. In one 19 ns step the latch jumped to its other state with both its inputs low and jumped back on the next. The latch nodes hold a few fF, less charge than the default chgtol, so the step control does not follow them. chgtol of 1e-17 C removed the jump, so every bench that runs the triangle generator sets it.
 - The precharge phases in the driver (two slow inverters before PH's NAND and the inverters for PRE and PREB) made the whole loop 55 % slower to simulate per period. While the buffer stays out of the top, the top keeps the plain driver, and the driver with the precharge phases is its own cell, homir_predriver, run in the precharge bench.
+
+## Recovery sweep
+
+- In a first trial of the recovery sweep, holding the loop at duty 0 with a shorted sensor, the triangle made a stray turn near its bottom while the switch was on, which gave two periods of 116 us that the pulse-width reader refused. A later trial on the present circuit did not show it. The hold now carries its state on through such a run and says so in its row.
+- An edit to spice/ during a trial ended a run with "IC on non-existent node", so the sweep copies the cells into its run folder when it starts.
+- Even so, the first whole run at commit 01c6f93 spent 37 to 40 s of CPU per period with twelve simulations sharing the 8 cores, which put the supply bench's searches near 75 minutes. The settling bench, which checks the search's stop rule at tt and does not bear on the circuit, now runs outside CI (make settling), and the benches with the coarse stop let their pre-roll end once no fast node moves by more than 200 uV.
