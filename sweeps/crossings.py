@@ -32,9 +32,13 @@ def run(bench, corner):
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
                           capture_output=True, text=True)
     lines = (done.stdout + done.stderr).splitlines()
-    figures = [line.split(":", 1)[1].strip() for line in lines if line.startswith(f"{bench} {corner}:")]
+    figures = [line.split(":", 1)[1].strip() for line in lines
+               if line.startswith((f"{bench} {corner}:", f"{bench} {corner} mismatch:"))]
     rows = [line[4:] for line in lines if line.startswith("row ")]
-    if done.returncode or not figures:
+
+    # sim exits 1 when a row is missed, which the rows already say
+    missed = any(", missed " in row for row in rows)
+    if not figures or (done.returncode and not missed):
         rows.append(f"bench failed (exit {done.returncode}): " + " ".join(lines[-3:]))
     return figures, rows
 
