@@ -125,14 +125,19 @@ covers a case is not built yet, the row says so and the case is listed in
      - The search started with VCTRL placed for an ideal triangle from VDD/4 to
        3 VDD/4, 16 mV from where the turns lie there. VCTRL now starts where it slices
        the triangle measured in the pre-roll, and the same search settles in six runs.
-     - Row ``supply_change`` at every corner. The recovery make target settles 50 and
-       400 kOhm at ss_cold and ff_hot.
+     - Row ``supply_change``, now met at ff_hot (0.069 %). At ss_cold the 1.62 V search
+       did not settle in twelve runs in the last whole run, where nearby states' duty
+       scatters by 0.02 %, so the row stays open. The recovery make target is built but
+       has not been run.
    * - F2
      - CI took 40 minutes on 8 cores, the ripple bench alone 37.
      - misleading figure
      - A profiled step limit and tolerances, a stop for each row, five-period search
-       runs under the coarse stop, and the ripple windows side by side (P4).
-     - The bench times in the README from the final run.
+       runs under the coarse stop, the ripple windows side by side (P4), and the
+       settling check moved to a make target. Not enough: the last whole run took
+       74 minutes, because a period costs three times as much with twelve simulations
+       sharing the 8 cores as alone.
+     - The bench times in the README from the final run. Listed in ``signoff/pending``.
    * - F3
      - supply_ripple was 0.174 % at ss_cold, and the comparator alone referred 0.33 to
        0.52 mV of ripple to its decision, above the 0.3 mV planned for all decisions.

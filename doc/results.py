@@ -82,10 +82,9 @@ def timing(folder):
         log = run / "command.log"
         if log.exists():
             printed = re.findall(r"^cpu_minutes = ([0-9.]+)$", log.read_text(errors="replace"), flags=re.M)
-            if not printed:
-                raise SystemExit(f"{log} has no cpu_minutes line")
-            cpu = float(printed[-1])
-        lines.append(f"| {run.parent.name} | {run.name} | {wall:.1f} | {cpu:.1f} |")
+            cpu = float(printed[-1]) if printed else None
+        shown = f"{cpu:.1f}" if cpu is not None else "not printed, the bench failed"
+        lines.append(f"| {run.parent.name} | {run.name} | {wall:.1f} | {shown} |")
     return "\n".join(lines)
 
 

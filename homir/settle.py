@@ -73,10 +73,7 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
             if abs(change) <= duty_tol * abs(predicted):
                 break
             if runs >= max_runs:
-                raise SettleError(
-                    f"not settled after {runs} runs at state {x}: last update moves the duty by "
-                    f"{relative:.3e} of reading, limit {duty_tol:.1e}"
-                )
+                raise _not_settled(runs, x, "last update moves the duty by", relative, duty_tol)
 
             x_next = x + dx
             end, d_next = shoot(x_next, periods)
@@ -115,10 +112,8 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
         if abs(change_window) <= window_tol * abs(window):
             break
         if runs >= max_runs:
-            raise SettleError(
-                f"not settled after {runs} runs at state {settled}: the window's drift calls for "
-                f"{abs(change_window) / abs(window):.3e} of reading, limit {window_tol:.1e}"
-            )
+            raise _not_settled(runs, settled, "the window's drift calls for", abs(change_window) / abs(window),
+                               window_tol)
         runs += 1
         x, g, d = settled, g_window, window
         jacobian, gradient = probed[0].copy(), probed[1].copy()
@@ -132,6 +127,11 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
         agreement=agreement,
         multipliers=multipliers,
     )
+
+
+def _not_settled(runs, state, cause, relative, limit):
+    return SettleError(f"not settled after {runs} runs at state {state}: {cause} {relative:.3e} of reading, "
+                       f"limit {limit:.1e}")
 
 
 def _newton_step(jacobian, g):

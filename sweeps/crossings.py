@@ -4,6 +4,7 @@ Writes doc/crossings.md. Every bench runs once at each crossing corner through
 `signoff sim`, so the figures and row verdicts are the sign-off's own words.
 """
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -59,7 +60,7 @@ def main():
     for bench, about in BENCHES.items():
         for corner in CORNERS:
             figures, rows = run(bench, corner)
-            failed += sum(", met " not in row for row in rows)
+            failed += sum(not re.search(r", met\b", row) for row in rows)
             text.append(f"| {bench} ({about}) | {corner} | {'; '.join(figures)} | {'<br>'.join(rows)} |")
             print(text[-1], flush=True)
     Path(arguments.out).write_text("\n".join(text) + "\n")
