@@ -159,8 +159,9 @@ class Runner:
         The triangle's turns lie off the quarter points of VDD by tens of mV at the
         corners, and a start that far from balance cost the search several runs at ff_hot.
         This goes on for at least the first count of runs and at most the second, until no
-        node of QUIET_NODES moves by more than quiet between two sections. At ss_cold the divider's taps, charged by the comparators' kickback
-        through diodes carrying 0.1 nA, take several milliseconds to settle this way.
+        node of QUIET_NODES moves by more than quiet between two sections. At ss_cold the
+        divider's taps, charged by the comparators' kickback through diodes carrying 0.1 nA,
+        take several milliseconds to settle this way.
         """
         vdd = self.board.vdd
         initial = {"sns": vdd / 2 * scale, "sw": vdd / 2 * scale, "xdut.triv": vdd / 4 - 0.1}

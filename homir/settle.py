@@ -62,7 +62,7 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
         gradient[i] = (probe_duty - d) / step[i]
     runs = size + 1
 
-    probed = jacobian.copy(), gradient.copy()
+    probed_jacobian, probed_gradient = jacobian.copy(), gradient.copy()
     while True:
         # NEWTON WITH BROYDEN UPDATES
         while True:
@@ -108,7 +108,7 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
         # run of the map too, so its drift through the probed Jacobian must call for less
         # than the window's tolerance as well; otherwise the search goes on from there.
         g_window = end - settled
-        change_window = float(probed[1] @ _newton_step(probed[0], g_window))
+        change_window = float(probed_gradient @ _newton_step(probed_jacobian, g_window))
         if abs(change_window) <= window_tol * abs(window):
             break
         if runs >= max_runs:
@@ -116,7 +116,7 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
                                window_tol)
         runs += 1
         x, g, d = settled, g_window, window
-        jacobian, gradient = probed[0].copy(), probed[1].copy()
+        jacobian, gradient = probed_jacobian.copy(), probed_gradient.copy()
 
     return Settled(
         state=settled,
