@@ -1,19 +1,23 @@
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
+import json
 import multiprocessing
 import os
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from homir.loop import Board, Runner, environment_vdd  # noqa: E402
+from homir.loop import OPTIONS, PARENTS, ROOT, Board, Runner, environment_vdd  # noqa: E402
 from homir.loopgain import R_REF  # noqa: E402
 from homir.figures import relative_change, worst_shift  # noqa: E402
-from homir.settle import settle  # noqa: E402
+from homir.settle import Settled, settle  # noqa: E402
 
 SENSOR = 200e3
 WINDOW = 10  # periods of the window that the settled duty is taken over
@@ -75,8 +79,59 @@ def report(name, result):
     print(f"{name}_window_agreement_pct = {abs(result.agreement) * 100:.6f}")
 
 
+@dataclass
+class Shared:
+    """A coarse settled loop as the benches at one corner read it."""
+
+    result: Settled
+    state: dict  # V, every node at the window's last section
+    period: float  # s, mean over the window
+    supply_current: float  # A, mean over the window
+
+
+def shared_settled(board):
+    """The coarse settled loop at 200 kOhm, searched once for all benches of one sign-off run.
+
+    convert, power and ripple at one corner settle the same loop with the same stop. The
+    first of them to start runs the search and the others wait for its state, which is
+    kept beside the benches' own folders and keyed by the netlists (without their comment
+    lines, which name the bench), the board and the stop.
+    """
+    key = hashlib.sha256()
+    for path in [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + \
+            [ROOT / "spice" / f"{name}.spice" for name in PARENTS]:
+        key.update(b"".join(line for line in Path(path).read_bytes().splitlines(True) if not line.startswith(b"*")))
+    key.update(repr((board, OPTIONS, COARSE_STOP, STEP, WINDOW, MAX_RUNS, QUIET[COARSE_STOP])).encode())
+    place = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve().parent.parent / "settled"
+    place.mkdir(parents=True, exist_ok=True)
+    stored = place / f"{key.hexdigest()[:16]}.json"
+
+    with open(stored.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            data = json.loads(stored.read_text())
+            print(f"* settled state read from {stored}, searched by the {data['bench']} bench")
+            fields = data["result"]
+            result = Settled(**{name: np.asarray(value) if name in ("state", "multipliers") else value
+                                for name, value in fields.items()})
+            return Shared(result, data["state"], data["period"], data["supply_current"])
+
+        runner, result = settled(board, "settle", stop=COARSE_STOP)
+        record = runner.log[-1]
+        shared = Shared(result, dict(record.state), float(np.mean(record.reading.lengths)), record.supply_current)
+        fields = {name: (value.tolist() if isinstance(value, np.ndarray) else value)
+                  for name, value in vars(result).items()}
+        data = {"bench": Path(os.environ.get("SIGNOFF_DIR", ".")).resolve().parent.name,
+                "result": fields, "state": shared.state, "period": shared.period,
+                "supply_current": shared.supply_current}
+        partial = stored.with_suffix(".partial")
+        partial.write_text(json.dumps(data))
+        partial.replace(stored)
+        return shared
+
+
 def convert(vdd):
-    _, result = settled(Board(vdd, SENSOR), "settle", stop=COARSE_STOP)
+    result = shared_settled(Board(vdd, SENSOR)).result
     report("settled", result)
     print(f"duty = {result.duty:.8f}")
     print(f"duty_ratio = {result.duty * R_REF / SENSOR:.8f}")
@@ -100,14 +155,13 @@ def supply(low, high):
 def window(board, name, state, period):
     """Duty of RIPPLE_PERIODS periods from a given state, in a process of its own."""
     runner = Runner(board, folder(name), period=period)
-    return runner.simulate(state, RIPPLE_PERIODS, margin=1.15).reading.duty
+    return runner.simulate(state, RIPPLE_PERIODS, margin=1.05).reading.duty
 
 
 def ripple(vdd):
-    runner, result = settled(Board(vdd, SENSOR), "settle", stop=COARSE_STOP)
-    report("settled", result)
-    state = dict(runner.log[-1].state)
-    period = float(np.mean(runner.log[-1].reading.lengths))
+    shared = shared_settled(Board(vdd, SENSOR))
+    report("settled", shared.result)
+    state, period = shared.state, shared.period
 
     # A whole number of ripple cycles in each triangle period, near 1 MHz, so that
     # every period sees the ripple at the same phase and nothing cancels.
@@ -137,9 +191,9 @@ def ripple(vdd):
 
 
 def power(vdd):
-    runner, result = settled(Board(vdd, SENSOR), "settle", stop=COARSE_STOP)
-    report("settled", result)
-    current = runner.log[-1].supply_current
+    shared = shared_settled(Board(vdd, SENSOR))
+    report("settled", shared.result)
+    current = shared.supply_current
     print(f"supply_ua = {current * 1e6:.6f}")
     print(f"analog_uw = {current * vdd * 1e6:.6f}")
 

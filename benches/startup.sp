@@ -28,12 +28,13 @@ CPWM pwm 0 20f
 CTRI tri 0 20f
 
 * RUN
-* The last 10 ms hold the periods that are measured and the twenty before them. At
-* 50 kOhm the duty is within 1 % of its end value from about 24 ms, so 30 ms serves.
+* The last 6 ms hold the periods that are measured and the twenty before them. At
+* 50 kOhm the duty came within 10 % of its end value from about 10 ms and within 1 %
+* from about 24 ms, so a 20 ms run shows conversion well inside the row's window.
 * The charge tolerance keeps the triangle's latch from ringing into a runt on TRI, as
 * it did once at 29 ms without it.
 .option chgtol=1e-17
-.tran 0.25u 30m 20m 0.5u
+.tran 0.25u 20m 14m 0.5u
 .save v(xdut.ph) v(tri)
 .control
 set num_threads=1

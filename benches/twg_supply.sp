@@ -12,10 +12,11 @@ homir_twg frequency at both ends of the supply range
 * PARAMETERS
 .param vdd=1.8
 .param vdd_lo=1.62 vdd_hi=1.98
-.param tstop=3m
+.param tstop=2.6m tsettle=1m
 .csparam vdd_lo={vdd_lo}
 .csparam vdd_hi={vdd_hi}
 .csparam tstop={tstop}
+.csparam tsettle={tsettle}
 
 * LOW SUPPLY
 VSUPL vsupl 0 PWL(0 0 10u {vdd_lo})
@@ -52,22 +53,15 @@ set num_threads=1
 save v(tril) v(trih)
 tran 0.1u $&tstop 0 0.2u
 
-* frequency over the last four whole periods, top turn to top turn
+* FREQUENCY
+* four whole periods from the first top turn after the start-up has settled
 let half_lo = vdd_lo/2
-let high_lo = v(tril) gt half_lo
-let n = length(high_lo)
-let falls_lo = mean((high_lo[0,n-2] - high_lo[1,n-1]) gt 0.5)*(n-1)
-let first_lo = falls_lo - 4
-meas tran t1_lo when v(tril)=$&half_lo fall=$&first_lo
-meas tran t2_lo when v(tril)=$&half_lo fall=$&falls_lo
+meas tran t1_lo when v(tril)=$&half_lo fall=1 td=$&tsettle
+meas tran t2_lo when v(tril)=$&half_lo fall=5 td=$&tsettle
 let f_lo_hz = 4/(t2_lo - t1_lo)
-
 let half_hi = vdd_hi/2
-let high_hi = v(trih) gt half_hi
-let falls_hi = mean((high_hi[0,n-2] - high_hi[1,n-1]) gt 0.5)*(n-1)
-let first_hi = falls_hi - 4
-meas tran t1_hi when v(trih)=$&half_hi fall=$&first_hi
-meas tran t2_hi when v(trih)=$&half_hi fall=$&falls_hi
+meas tran t1_hi when v(trih)=$&half_hi fall=1 td=$&tsettle
+meas tran t2_hi when v(trih)=$&half_hi fall=5 td=$&tsettle
 let f_hi_hz = 4/(t2_hi - t1_hi)
 
 let f_change_pct = abs(f_hi_hz - f_lo_hz)/(f_hi_hz + f_lo_hz)*200

@@ -64,7 +64,9 @@ covers a case is not built yet, the row says so and the case is listed in
      - At ss_cold the diode divider carries 10^4 less current than at tt, so the
        ripple splits by parasitic capacitance and the mean thresholds move 4 to 10 mV.
      - breaks a row
-     - A capacitor across each diode, sized at ss_cold.
+     - A capacitor across each diode, sized at ss_cold. The diodes were later replaced
+       by a poly ladder of four 2.7 MOhm sections with the same capacitors, whose taps
+       sit at exact quarters of VDD and settle within about 25 us at every corner.
      - The divider's ripple bench at ss_cold (mean tap shift at most 0.3 mV) and the
        row ``oscillator_startup``.
    * - R7

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from homir import pwm
+from homir.fingers import merge_file
 from homir.loopgain import C_LOAD, R_REF
 from homir.ngspice import Session, SimulationError
 
@@ -27,6 +28,11 @@ INTEGRATOR_NODES = re.compile(r"^xdut\.(vctrl|xamp\.stage2|xamp\.xrf\.\w+)$")
 # leakage at ss_cold and sat 25 to 36 mV apart from section to section.
 QUIET_NODES = re.compile(r"^xdut\.(va|vhi|vlo|nbias|pbias|x(amp|div|arms|bias)\.\S+|xtwg\.(ota_\w+|ref_\w+|sense|dn_ref))$")
 
+# The second stage's poly load divides VDD to the integrator's output, so its nodes follow
+# the integrator within nanoseconds. They are left out of the pre-roll's wait, since each
+# re-centring of VCTRL moves them by most of its own step.
+LOAD_NODES = re.compile(r"^xdut\.xamp\.(load\d+|xrl\d+\.\w+)$")
+
 
 @dataclass
 class Board:
@@ -35,7 +41,7 @@ class Board:
     vdd: float
     sensor: float
     ripple: tuple = None  # (period, delay) of a 100 mV peak-to-peak square, 1 ns edges
-    step: float = 0.5e-6  # largest transient step
+    step: float = 0.2e-6  # largest transient step
     ramp: float = None  # s, rise of the supply and the bias current from zero
     sw_capacitance: float = 3e-12  # F, the SW pin and its wiring
 
@@ -70,9 +76,20 @@ CTRI tri 0 20f
 """
 
 
-def cell_files():
-    """The leaf cells come from the sign-off netlist; their parents are the project's own files."""
-    return [os.environ["SIGNOFF_NETLIST"]] + [str(ROOT / "spice" / f"{name}.spice") for name in PARENTS]
+def cell_files(folder=None):
+    """The leaf cells come from the sign-off netlist; their parents are the project's own files.
+
+    Given a folder, the leaf cells are a copy there with the drawn cells' parallel fingers
+    merged, which costs a quarter less per period and moved the settled duty at tt by
+    0.00006 %.
+    """
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if folder is not None:
+        target = Path(folder) / "cells_merged.spice"
+        if not target.exists():
+            merge_file(netlist, target, os.environ["SIGNOFF_HEADER"])
+        netlist = str(target)
+    return [netlist] + [str(ROOT / "spice" / f"{name}.spice") for name in PARENTS]
 
 
 # The shooting search differentiates runs a few millivolts apart. At the default
@@ -83,9 +100,9 @@ OPTIONS = ".option reltol=3e-5 chgtol=1e-17"
 COARSE = ".option reltol=1e-4"  # for runs that only bring a circuit near a state, never for a measured duty
 
 
-def deck(board, initial, stop, options=OPTIONS):
+def deck(board, initial, stop, options=OPTIONS, folder=None):
     lines = ["* homir settled loop", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
-    lines += [f'.include "{path}"' for path in cell_files()]
+    lines += [f'.include "{path}"' for path in cell_files(folder)]
     lines.append(options)
     lines.append(board.sources())
     lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(initial.items())]
@@ -125,6 +142,7 @@ class Runner:
     def __post_init__(self):
         self.folder = Path(self.folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "cells_merged.spice").unlink(missing_ok=True)
         if self.session is None:
             self.session = Session(self.folder / "ngspice.log")
             for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
@@ -134,7 +152,7 @@ class Runner:
         self.count += 1
         stop = LEAD + periods * self.period * margin + 4 * LEAD
         path = self.folder / f"run{self.count}.sp"
-        path.write_text(deck(self.board, initial, stop, options))
+        path.write_text(deck(self.board, initial, stop, options, self.folder))
         self.session.run(path)
         time = self.session.vector("time")
         threshold = self.board.vdd / 2
@@ -159,9 +177,7 @@ class Runner:
         The triangle's turns lie off the quarter points of VDD by tens of mV at the
         corners, and a start that far from balance cost the search several runs at ff_hot.
         This goes on for at least the first count of runs and at most the second, until no
-        node of QUIET_NODES moves by more than quiet between two sections. At ss_cold the
-        divider's taps, charged by the comparators' kickback through diodes carrying 0.1 nA,
-        take several milliseconds to settle this way.
+        node of QUIET_NODES moves by more than quiet between two sections.
         """
         vdd = self.board.vdd
         initial = {"sns": vdd / 2 * scale, "sw": vdd / 2 * scale, "xdut.triv": vdd / 4 - 0.1}
@@ -174,7 +190,8 @@ class Runner:
             previous = record.state
             record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods, 1.15)
             change, node = max((abs(record.state[name] - previous[name]), name) for name in previous
-                               if QUIET_NODES.match(name) and not INTEGRATOR_NODES.match(name))
+                               if QUIET_NODES.match(name) and not INTEGRATOR_NODES.match(name)
+                               and not LOAD_NODES.match(name))
             print(f"* {self.folder.name} centring run {self.count}: largest change of a fast node {change * 1e6:.1f} uV "
                   f"({node})", flush=True)
             if count + 1 >= least and change < quiet:

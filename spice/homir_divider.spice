@@ -1,17 +1,26 @@
 * homir_divider
 .subckt homir_divider VHI VLO VDD VSS
 
-* DIODE CHAIN
-* lvt, since a pfet_01v8 is off at a quarter of VDD; long for about 40 nA at tt.
-* Each sits in its own well with the body on its source, so the four drops are equal.
-XD1 tap_hi tap_hi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2 tap_mid tap_mid tap_hi tap_hi sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD3 tap_lo tap_lo tap_mid tap_mid sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD4 VSS VSS tap_lo tap_lo sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RESISTOR LADDER
+* Four equal sections of three 1000 um segments, about 2.7 MOhm each and 165 nA at 1.8 V.
+* The taps then sit at exact quarters of VDD at every corner and settle within about
+* 25 us, where diodes carried 0.1 nA at ss_cold and settled over milliseconds.
+XR1_1 VDD r1__1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR1_2 r1__1 r1__2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR1_3 r1__2 tap_hi VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR2_1 tap_hi r2__1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR2_2 r2__1 r2__2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR2_3 r2__2 tap_mid VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR3_1 tap_mid r3__1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR3_2 r3__1 r3__2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR3_3 r3__2 tap_lo VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR4_1 tap_lo r4__1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR4_2 r4__1 r4__2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR4_3 r4__2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * RIPPLE SPLITTERS
-* About 9 pF across each diode, so that supply ripple splits in quarters at ss_cold, where
-* the diodes carry under 1 nA
+* About 9 pF across each section, so that supply ripple and the comparators' kickback split
+* in the ladder's own quarters
 XCD1_1 VDD tap_hi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD1_2 VDD tap_hi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD1_3 VDD tap_hi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -80,7 +89,6 @@ XRLB2_3 rlb2__2 lo_bal_end VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XCLB2_1 lo_bal_end VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire load
-* the wells of XD2 to XD4 are counted here
 CW1 tap_hi VSS 20f
 CW2 tap_mid VSS 20f
 CW3 tap_lo VSS 20f

@@ -80,7 +80,11 @@ Each entry is a failure met while building the readout, with its cause and the f
 
 ## Block benches
 
-- The comparator's gain node follows VDD at about 0.55 V/V through its pfet side, while the output inverter's threshold moves about 0.41 V/V, which referred 0.3 to 0.5 mV of the 1 MHz ripple to its decision. A comparator run from VDD through about 200 kOhm and 10 pF, with a filtered NBIAS and a local pfet bias, brought it to 0.10 to 0.13 mV, and the filter had to cover the pfet tail too. With it the triangle generator's NOR latch flipped once at ss_cold with both Schmitt outputs low, so it was not adopted.
+- The comparator's gain node and its output inverter's threshold follow the supply at different rates, which referred 0.3 to 0.5 mV of the 1 MHz ripple to its decision. The whole comparator now runs from VDD through about 200 kOhm and 19 pF, with NBIAS filtered and a local pfet bias on the quiet rail, and the shift is 0.081 mV at tt and 0.075 mV at ss_cold. A first version with 10 pF was held back because of a runt on TRI at ss_cold, which proved numerical (see below).
+- The comp bench read 300 mV at ss_cold_hi and ss_passives_low. Near a crossing a ripple edge kicked the old comparator's output across and back within 10 ns, and the down crossing was taken as the first falling edge of the run, that glitch at 22.5 us instead of the decision near 55 us. The bench now takes the first edge on each side of the ramp's peak and counts any further edges in ripple_extra_edges. Read that way, the old cell gave 0.49 mV at ss_cold_hi and 1.75 mV at ss_passives_low.
+- The old comparator drew 0.57 uA at ff_hot against its 0.5 uA. The gain node stops about 20 mV short of its rail there, and the lvt pfet of the output inverter still leaked 140 nA. On the filtered rail the same pfet's crowbar current sagged the rail by 200 mV at each decision at tt, and doubling the rail's capacitor then left the shift unchanged. With a pfet_01v8 the sag is about 13 mV, and 19 pF against 10 pF halved the shift at tt (0.185 to 0.093 mV), which now comes mostly through the pfet tail, in triode with the inputs at 1.35 V.
+- At ff_hot with the inputs at 0.45 V the comparator's pfet pair has only 50 to 90 mV across it, and its drains sat 37 mV apart, because the summing diode carries twice the current of the folding diode. That gave 9 mV of offset and 1.3 us of delay at 10 mV overdrive. The folding diodes at the narrowest width bring the drains within 10 mV, the offset to 5 mV and the delay to 0.64 us. With the inputs at a quarter of VDD at ff, 105 C and 1.62 V (0.405 V) the offset is still 13 to 16 mV, in the old and new cell alike, so the bench keeps its inputs at 0.45 V.
+- The filtered rail gives back a decision's charge over several microseconds, which the static-current window 3 us after a decision read as 37 nA more at ff_hot. The window is now 20 us after the decision.
 - The triangle's up and down slopes differ by 1.0 to 1.6 % without mismatch, from the mirrors' drain voltages, and by up to 8.4 % over eight mismatch samples, because the mirrors run in weak inversion at about 90 nA.
 - The reference loop of the triangle generator cannot be broken inside the cell, so its AC bench repeats the reference device for device and checks the copy's operating point against a powered-up instance of the cell (within 1.5 mV).
 - A deck's own `.param vdd=1.8` wins when the deck is run by hand in ngspice. The sign-off repeats the corner's parameters after the deck, so there the corner wins.
