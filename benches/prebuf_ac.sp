@@ -49,11 +49,11 @@ VAC inject 0 dc 0 ac 1
 
 * DUT
 XSW sw ph phb pre preb vpre vdd 0 homir_switch
-XBUF sns vpre fb pre tri nbias pbias vdd 0 homir_prebuf
+XBUF sns vpre fb pre tri nbias vdd 0 homir_prebuf
 
 * BOOST
-* The boost lasts about a microsecond after each event, which no operating point holds,
-* so for the boosted cases the bench pulls its control node high through 100 Ohm.
+* The boost lasts about half a microsecond after each event, which no operating point
+* holds, so for the boosted cases the bench pulls its control node high through 100 Ohm.
 VBOOST boost_src 0 {vdd}
 RBOOST boost_src xbuf.boost {ternary_fcn(boosted > 0.5, 100, 1e12)}
 

@@ -45,14 +45,13 @@ RTRI tri_src tri 10k
 * DUT
 XDRV cmp ph phb pwm pre preb vdd 0 homir_predriver
 XSW sw ph phb pre preb vpre vdd 0 homir_switch
-XBUF sns vpre vpre pre tri nbias pbias vdd_buf 0 homir_prebuf
+XBUF sns vpre vpre pre tri nbias vdd_buf 0 homir_prebuf
 CPWM pwm 0 20f
 
 .ic v(sns)={vdd/2}
 
 .control
 set num_threads=1
-option reltol=1e-5 chgtol=1e-17
 save v(sns) v(sw) v(vpre) i(vsen) i(vsbuf) v(ph) v(pre)
 
 * Each reading is the charge through the thermistor over one period, over the mean
@@ -60,14 +59,22 @@ save v(sns) v(sw) v(vpre) i(vsen) i(vsbuf) v(ph) v(pre)
 set worst = 0
 set supply = 0
 set lag_worst = 0
+set points_worst = 0
 foreach r 50k 400k
   alterparam rsen=$r
   let duty_now = $r/rref
   foreach c 3p 15p
     alterparam csw=$c
+    * reset brings back the deck's own options, so the run uses the sign-off's
+    * tolerances and an option set earlier in this block would be lost
     reset
     tran 2n 500u 0 0.5u
     rusage time
+    let in_period = time ge 300u
+    let points = mean(in_period)*length(in_period)
+    if points > $points_worst
+      set points_worst = $&points
+    end
     meas tran charge integ i(vsen) from=300u to=500u
     meas tran level avg v(sns) from=300u to=500u
     meas tran ibuf avg i(vsbuf) from=300u to=500u
@@ -80,7 +87,7 @@ foreach r 50k 400k
     let lag_to = 500u - duty_now*period/2
     meas tran ramp_lag avg lag from=$&lag_from to=$&lag_to
     let lag_uv = abs(ramp_lag)*1e6
-    echo "rsen $r csw $c: ramp lag $&lag_uv uV"
+    echo "rsen $r csw $c: ramp lag $&lag_uv uV, $&points time points in the measured period"
     if lag_uv > $lag_worst
       set lag_worst = $&lag_uv
     end
@@ -100,6 +107,7 @@ end
 let pct_per_pf = $worst
 let buffer_supply_ua = $supply
 let ramp_lag_uv = $lag_worst
-print pct_per_pf buffer_supply_ua ramp_lag_uv
+let period_points = $points_worst
+print pct_per_pf buffer_supply_ua ramp_lag_uv period_points
 .endc
 .end

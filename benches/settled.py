@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from homir.loop import OPTIONS, PARENTS, ROOT, Board, Runner, environment_vdd  # noqa: E402
+from homir.loop import FINE, OPTIONS, PARENTS, ROOT, Board, Runner, environment_vdd  # noqa: E402
 from homir.loopgain import R_REF  # noqa: E402
 from homir.figures import relative_change, worst_shift  # noqa: E402
 from homir.settle import Settled, settle  # noqa: E402
@@ -37,8 +37,8 @@ RIPPLE_STEP = 0.1e-6  # two points on each half cycle of the ripple
 FINE_STOP = (5e-5, 1e-4, 10)
 COARSE_STOP = (1e-3, 2e-3, 5)
 
-# Largest change of a fast node between pre-roll sections, against each stop. A 0.1 %
-# stop is 0.4 mV of VCTRL, so the fast nodes need not rest to 20 uV for it.
+# Largest change of a reference, tap or bias node between pre-roll sections, against each
+# stop. A 0.1 % stop is 0.4 mV of VCTRL, so those nodes need not rest to 20 uV for it.
 QUIET = {FINE_STOP: 20e-6, COARSE_STOP: 200e-6}
 
 
@@ -48,7 +48,7 @@ def folder(name):
 
 def settled(board, name, offset=0.0, stop=FINE_STOP):
     """Settle the loop from a start offset by a fraction of each slow state."""
-    runner = Runner(board, folder(name))
+    runner = Runner(board, folder(name), options=FINE if stop == FINE_STOP else OPTIONS)
     duty = board.sensor / R_REF
     # The search starts near the ideal balance, SNS at VA and the duty at R_sen/R_ref.
     runner.start(duty, scale=1 + offset, quiet=QUIET[stop])

@@ -23,15 +23,13 @@ SNS_NODES = re.compile(r"^(sns|sw)$")
 INTEGRATOR_START = ("xdut.vctrl", "xdut.xamp.stage2", "xdut.xamp.xrf.rb")
 INTEGRATOR_NODES = re.compile(r"^xdut\.(vctrl|xamp\.stage2|xamp\.xrf\.\w+)$")
 
-# Nodes that the pre-roll waits for: the references, the taps and the amplifier's inner
-# nodes. Logic nodes are left out, since inner nodes of the Schmitt triggers float on
-# leakage at ss_cold and sat 25 to 36 mV apart from section to section.
-QUIET_NODES = re.compile(r"^xdut\.(va|vhi|vlo|nbias|pbias|x(amp|div|arms|bias)\.\S+|xtwg\.(ota_\w+|ref_\w+|sense|dn_ref))$")
-
-# The second stage's poly load divides VDD to the integrator's output, so its nodes follow
-# the integrator within nanoseconds. They are left out of the pre-roll's wait, since each
-# re-centring of VCTRL moves them by most of its own step.
-LOAD_NODES = re.compile(r"^xdut\.xamp\.(load\d+|xrl\d+\.\w+)$")
+# Nodes that the pre-roll waits for: the references, the taps and the bias. Logic nodes
+# are left out, since inner nodes of the Schmitt triggers float on leakage at ss_cold and
+# sat 25 to 36 mV apart from section to section. The amplifier's inner nodes follow its
+# input error and the integrator, which every re-centring moves, so they changed by 30 to
+# 250 uV from section to section at ss_cold and at 1.62 V however long the pre-roll ran;
+# they are left to the pre-roll's least number of runs, eight times the mirror's 0.5 ms.
+QUIET_NODES = re.compile(r"^xdut\.(va|vhi|vlo|nbias|pbias|x(div|arms|bias)\.\S+|xtwg\.(ota_\w+|ref_\w+|sense|dn_ref))$")
 
 
 @dataclass
@@ -97,7 +95,12 @@ def cell_files(folder=None):
 # turns jitter by 0.2 us, since the comparators there carry sub-nA currents. The
 # charge tolerance also keeps the triangle's latch from ringing into runts on TRI.
 OPTIONS = ".option reltol=3e-5 chgtol=1e-17"
-COARSE = ".option reltol=1e-4"  # for runs that only bring a circuit near a state, never for a measured duty
+COARSE = ".option reltol=1e-4 chgtol=1e-17"  # for runs that only bring a circuit near a state, never for a measured duty
+
+# Searches that stop at 0.005 % of duty. At ss_cold and 1.98 V the latch still answered
+# some turns 0.17 us early at the 0.2 us step, one period in five, which scattered the
+# ten-period duty by 0.016 %; a truncation tolerance of 2 in place of 7 removed it.
+FINE = ".option reltol=3e-5 chgtol=1e-17 trtol=2"
 
 
 def deck(board, initial, stop, options=OPTIONS, folder=None):
@@ -137,6 +140,7 @@ class Runner:
     searched: int = 0  # records before the search began
     period: float = 200e-6
     count: int = 0
+    options: str = OPTIONS  # of the search runs; the pre-roll keeps OPTIONS
     log: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -168,7 +172,7 @@ class Runner:
         self.log.append(record)
         return record
 
-    def start(self, duty, scale=1.0, periods=4, centring=(2, 8), quiet=20e-6):
+    def start(self, duty, scale=1.0, periods=4, centring=(4, 8), quiet=20e-6):
         """Pre-roll from an operating point with the triangle held under its bottom threshold.
 
         The operating point leaves the Miller node wherever the open loop's DC gain puts it,
@@ -190,8 +194,7 @@ class Runner:
             previous = record.state
             record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods, 1.15)
             change, node = max((abs(record.state[name] - previous[name]), name) for name in previous
-                               if QUIET_NODES.match(name) and not INTEGRATOR_NODES.match(name)
-                               and not LOAD_NODES.match(name))
+                               if QUIET_NODES.match(name))
             print(f"* {self.folder.name} centring run {self.count}: largest change of a fast node {change * 1e6:.1f} uV "
                   f"({node})", flush=True)
             if count + 1 >= least and change < quiet:
@@ -231,7 +234,7 @@ class Runner:
 
     def __call__(self, target, periods):
         target = np.asarray(target, dtype=float)
-        record = self.simulate(self.shifted(target), periods, margin=1.15)
+        record = self.simulate(self.shifted(target), periods, margin=1.15, options=self.options)
         end = self.slow(record.state)
         print(f"* {self.folder.name} run {self.count}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> {end[1]:.6f} V, "
               f"duty {record.reading.duty:.7f} over {periods} periods", flush=True)

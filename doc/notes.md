@@ -56,6 +56,13 @@ Each entry is a failure met while building the readout, with its cause and the f
 - At ss_cold the pre-roll used all eight of its runs at 1.62 V, because one node moved by 25 to 36 mV between sections: the inner node of a Schmitt trigger in the triangle generator, which floats on leakage there. The pre-roll now waits only for the references, the taps and the amplifier's inner nodes.
 - With the new tolerances the settling bench's search from 1 % above stopped 0.018 % of duty away from the one from below, twice, with its last update at 0.002 % and its window agreeing. Its first Newton step had overshot by 15 mV on SNS, and the Broyden updates after it left the Jacobian too steep along the slow mode, so the update looked small while VCTRL was still 68 uV off. The window's drift over its ten periods showed it. The window is now also taken as a run of the map: its drift, through the Jacobian from the finite differences, must call for an update below the window's 0.01 %, or the search goes on from the window. A search may take twelve runs, because at ss_cold the duty of a ten-period run scatters by about 0.01 % between states tens of uV apart, and the updates there hover near the stop.
 - The start-up run at 50 kOhm, saved from power-up at commit e10c247, had its duty within the 10 % window from 10 ms and within 1 % of its end value from about 24 ms, and put a runt of 0.26 us on TRI at 29 ms, which the window from 50 ms had never shown. The run now ends at 30 ms, with the charge tolerance of the settled benches set, which the triangle's latch needs.
+- With the extracted core a search run cost 12 CPU-seconds a triangle period at tt with the machine otherwise idle (commit 5e787bb, 1235 equations). Device evaluation took 72 % of it, and the drawn switch alone brought 46 transistor instances, one for each finger, of which 36 form the idle precharge gate. Eight such runs side by side cost 1.15 times as much each, and fourteen 1.25 times. The settled-loop decks now merge the parallel fingers of one size into one instance with m and the mean junction sizes, which cut the cost per period by 27 % and moved the ten-period duty at tt by 0.00006 %. Fingers are merged only where the corner draws no mismatch.
+- At ss_cold the search still wandered after the charge tolerance was set. Run on from one state, the duty of single periods jumped between about 0.3962 and 0.3984, and the period between 240.6 and 241.7 us, from one period to the next, while SNS and VCTRL stayed within microvolts. At a 0.1 us step and reltol 1e-5 every period was 241.94 us to 1 ns, so the jumps were numerical: with 0.5 us steps the turns at ss_cold, where the comparators' outputs ramp slowly, were found up to a microsecond late. A trtol of 2 removed the jumps at 34 % more cost, and a 0.2 us step limit removed them at no more cost than 0.5 us at ss_cold. The step limit is now 0.2 us in every settled-loop run, which moved the settled duty at tt by 0.00014 %, and the coarse search at ss_cold then converged in six runs.
+- At ss_cold the pre-roll waited on a node of the second stage's poly load (xrl10.rb), which follows the integrator within nanoseconds, so every re-centring of VCTRL moved it by most of its own step. Those load nodes are now left out of the pre-roll's wait.
+- The diode divider carried 0.1 nA at ss_cold, and its taps settled over milliseconds as the comparators' kickback charged them, a third slow state beside SNS and the integrator. The divider is now a poly ladder of four 2.7 MOhm sections with the same capacitors across them. Its taps sit at exact quarters of VDD and settle within about 25 us at every corner, the divider's ripple bench reads no tap shift, and the settled duty at tt moved by 0.0001 %.
+- convert, power and ripple settle the same loop with the same stop at one corner, and each ran its own search. The first of them to start now runs it and the others read its state, keyed by the netlists, the board and the stop. At tt the three benches took 34 CPU-minutes together, of which the five ripple windows took 22.
+- With the ladder in place, the twg_supply bench read 27.7 % of change at ss_cold, where the triangle's periods at both supplies differed by 0.9 %. It counted the falls of TRI from the samples of the whole run and then asked the measures for the last four by number, and the measures found one fall fewer, so three periods were taken as four. The bench now measures four periods from the first top turn after 1 ms, and runs 2.6 ms in place of 3 ms, since the ladder's taps settle at once.
+- The start-up bench now runs 20 ms in place of 30 ms. At 50 kOhm it read a duty ratio of 0.9755 at tt, well inside the row's window, in 14 CPU-minutes.
 
 ## Layout
 
@@ -77,6 +84,17 @@ Each entry is a failure met while building the readout, with its cause and the f
 - Building every sink, the tail and the boost from one nfet unit as separate identical instances (the kit's model refuses m on these devices) brought the boosted and resting levels within 0.5 mV, but that variant reached 0.0075 % per pF at ss_cold.
 - A gate three times wider took the charge per pF at ss_cold from 0.0054 to 0.0036 %, and two slow inverters before PH's NAND widened break before make from 0.1 to 0.2 ns to 0.8 to 1.4 ns.
 - With the buffer in the top, one search run of five periods took about 5 minutes at tt on the loaded machine, three to four times the loop without it, and the start-up bench ran past 40 minutes. Together with the lag above, this kept the buffer out of the top for now: the gate is held off there and SW still charges from SNS.
+- The third buffer builds every sink from one nfet unit (w=0.42 l=2, about 85 nA) and every mirror and output pfet from one pfet unit (w=0.42 l=0.35, about 42 nA). The boost adds 96 units to each rest unit of the tail, the mirror and the output stage, so every density, and with it x, is the same boosted or at rest. The boost pfets join x through a transmission gate and are pulled to VDD at rest. The boost lasts 0.42 to 0.50 us after PRE rises and after CHOP falls.
+- It gives 0.0015 % per pF at tt, 0.0035 at ss_cold and 0.0012 at ff_hot, a mean lag of 444, 653 and 632 uV, and 0.83, 0.83 and 0.88 uA. The long boost-end glitch is gone. Each boost end still puts about +60 fC into VPRE, leaving SW 4 to 20 mV high for 0.3 to 1 us. A 32 to 50 fF capacitor from boost_d to VPRE made per_pf worse (0.0053 to 0.0063 at ss_cold), which we do not understand yet.
+- Switched boost units change their gate charge as their drains switch. On the shared NBIAS this left the rest sinks 2.5 mV low for about 10 us after each boost. On a local copy behind 1 MOhm and 20 pF, the kick at the end undoes the one at the start.
+- At ff_hot a pfet with l=0.15 leaks about 90 nA/um at Vgs = 0, against 3 pA/um at l=0.25 and 10 pA/um for an nfet at l=0.15. Logic and switches at l=0.15 raised the buffer to 1.4 uA, and their leakage into x and the mirror gate gave 8 mV of offset that chopping does not remove. Every pfet that is off at rest now has l of at least 0.25.
+- With an ideal source in place of the buffer, the gate alone gives 0.0011 % per pF at ss_cold. Near the end of SW's rise its resistance reaches 2.7 kOhm at 1.62 V and -40 C (120 Ohm at tt, 39 Ohm at ff_hot).
+- At 50 kOhm the per-pF figure is a small difference of large parts and moved by up to 0.001 with small changes. With the boost-gate transmission gate at l=0.5, the boosted loop rang at 9 MHz, and some variants met the row at every corner only because the ringing happened to cancel. The gate is now wide enough that the loop does not ring.
+- The mean lag is mostly the Miller lag C_c s/gm1, about 0.6 mV at tt. Stability needs C_c of at least about 1.5 gm1 C_out/gm_out, so 30 uV at 15.5 pF would need about 140 uS, or 5 uA at rest, in the output stage. A feed-forward capacitor from SNS to the mirror gate cut the lag at 50 kOhm to 0.12 to 0.25 mV but doubled the per-pF figure, because the mirror gate must move at each boost end and settles slowly at rest.
+- ngspice's reset brings back the deck's options, so the precharge bench always ran at the sign-off's reltol of 1e-4. With reltol 1e-5 and chgtol 1e-17 set after each reset, the ss_cold figure moved from 0.00354 to 0.00364 for the third buffer and from 0.00360 to 0.00345 for the second, at four times the CPU time. The bench also stores readings to six digits, so the figure resolves steps of 0.00002 %.
+- A multi-finger device whose w/nf rounds above the unit (w=8.4 nf=20) finds no model bin. Finger counts that make w/nf exact (16, 32, 48, 64 or 96 times 0.42) work.
+- In the precharge bench the third buffer costs 30 to 36 CPU-seconds a corner (the second 33 to 38) and about 1000 to 1080 time points per period (the second 1010 to 1070). The 0.5 us step limit forces 400 of them.
+- The older notes above on the local 100 nA diode and on x sitting 26 to 49 mV lower describe the second buffer.
 
 ## Block benches
 
