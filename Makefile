@@ -39,11 +39,11 @@ crossings: layout
 
 # the whole loop settled at 200 kOhm with 3 and 15 pF on SW, at tt
 sw-capacitance: layout
-	signoff sim sweeps/sweeps.toml sw_capacitance --corner tt
+	signoff sim sweeps/sweeps.toml sw_capacitance --corner tt --out build/signoff/sweeps_sw_capacitance
 
 # the settling search from starts 1 % above and below, at tt
 settling: layout
-	signoff sim sweeps/sweeps.toml settling --corner tt
+	signoff sim sweeps/sweeps.toml settling --corner tt --out build/signoff/sweeps_settling
 
 # time to a valid reading after power-up and after an open or shorted sensor
 recovery:

@@ -127,35 +127,38 @@ covers a case is not built yet, the row says so and the case is listed in
      - The search started with VCTRL placed for an ideal triangle from VDD/4 to
        3 VDD/4, 16 mV from where the turns lie there. VCTRL now starts where it slices
        the triangle measured in the pre-roll, and the same search settles in six runs.
-     - Row ``supply_change``, now met at ff_hot (0.069 %). At ss_cold the 1.62 V search
-       did not settle in twelve runs in the last whole run, where nearby states' duty
-       scatters by 0.02 %, so the row stays open. The recovery make target is built but
-       has not been run.
+     - Row ``supply_change``, met at every corner in the whole run of commit 4f1afda
+       (0.023 % at tt, 0.017 % at ss_cold, 0.057 % at ff_hot). The scatter at ss_cold was
+       numerical and a third slow state, the diode taps; the search now runs at a 0.2 us
+       step and trtol 2, and the divider is a poly ladder.
    * - F2
      - CI took 40 minutes on 8 cores, the ripple bench alone 37.
      - misleading figure
      - A profiled step limit and tolerances, a stop for each row, five-period search
-       runs under the coarse stop, the ripple windows side by side (P4), and the
-       settling check moved to a make target. Not enough: the last whole run took
-       74 minutes, because a period costs three times as much with twelve simulations
-       sharing the 8 cores as alone.
+       runs under the coarse stop, the ripple windows side by side (P4), the settling
+       check moved to a make target, merged fingers in the extracted switch, and one
+       coarse search shared by convert, power and ripple at each corner. Not enough:
+       the whole run of commit 4f1afda took 65 minutes, most of it in the supply
+       bench's two fine searches a corner.
      - The bench times in the README from the final run. Listed in ``signoff/pending``.
    * - F3
      - supply_ripple was 0.174 % at ss_cold, and the comparator alone referred 0.33 to
        0.52 mV of ripple to its decision, above the 0.3 mV planned for all decisions.
      - breaks a row
-     - Not fixed yet. A comparator on an RC-filtered supply reached 0.10 to 0.13 mV but
-       upset the triangle's turns at ss_cold, so it was not adopted.
-     - Row ``comp_ripple`` at tt and ss_cold (listed as open), and ``supply_ripple``
-       on the extracted core.
+     - The comparator runs from VDD through about 200 kOhm and 19 pF, with a filtered
+       NBIAS and a local pfet bias. The runt on TRI that held it back was numerical.
+     - Row ``comp_ripple`` at tt and ss_cold (0.081 and 0.075 mV), and
+       ``supply_ripple`` on the extracted core (0.014 % at tt, 0.037 % at ss_cold).
    * - F4
      - The SW pin's 3 to 15 pF takes C_SW V_SNS from SNS every period, 0.25 % of
        reading per pF.
      - breaks a row
      - A buffer of SNS drives SW through a gate that closes as the switch opens and
-       stays closed for the off-time (P1 to P3).
+       stays closed for the off-time (P1 to P3). The third buffer meets the per-pF row
+       at tt and ff_hot but not at ss_cold (0.0035 %), and lags the SNS ramp by 0.44
+       to 0.65 mV against 30 uV, so the top still holds the gate off.
      - Row ``precharge_per_pf`` at every corner, and the ``sw-capacitance`` make target
-       (the whole loop with 3 and 15 pF).
+       (the whole loop with 3 and 15 pF). Both listed as open.
    * - F5
      - The time to a valid reading after power-up was shown only at 50 kOhm.
      - misleading figure

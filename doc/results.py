@@ -70,7 +70,9 @@ def timing(folder):
 
     Wall time runs from the run's netlist to the last file written in its folder. A
     settled-loop bench prints its own CPU minutes, searches in other processes included.
-    A deck is one single-threaded ngspice run, so its CPU time is its wall time.
+    The sign-off keeps no CPU time for a deck, one single-threaded ngspice run, so its
+    wall time stands in, which is more than its CPU time on a machine with more runs
+    than cores.
     """
     lines = ["| Bench | Corner | Wall minutes | CPU minutes |", "|---|---|---|---|"]
     for run in sorted(path for path in folder.glob("*/*") if path.is_dir()):

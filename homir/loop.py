@@ -141,6 +141,7 @@ class Runner:
     period: float = 200e-6
     count: int = 0
     options: str = OPTIONS  # of the search runs; the pre-roll keeps OPTIONS
+    straddle: bool = False  # read periods whose gate is on at a top turn, see pwm.duty
     log: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -160,7 +161,8 @@ class Runner:
         self.session.run(path)
         time = self.session.vector("time")
         threshold = self.board.vdd / 2
-        reading = pwm.duty(time, self.session.vector("xdut.ph"), self.session.vector("tri"), threshold, periods)
+        reading = pwm.duty(time, self.session.vector("xdut.ph"), self.session.vector("tri"), threshold, periods,
+                           straddle=self.straddle)
         self.period = float(np.mean(reading.lengths))
         section = reading.starts[-1] - LEAD
         state = {name: float(np.interp(section, time, self.session.vector(name)))

@@ -17,12 +17,14 @@ class PulseReading:
     frequency: float  # Hz, mean over the periods
 
 
-def duty(time, gate, direction, threshold, periods=None):
+def duty(time, gate, direction, threshold, periods=None, straddle=False):
     """D = sum(t_on) / sum(T) over whole triangle periods from top turn to top turn.
 
     A top turn is a falling crossing of direction. The gate must be off at every
     top turn unless it stays on for the whole period (duty 1), and no period may be
     shorter than half the median, which would be a runt on the direction signal.
+    With straddle, a gate on at a top turn counts in each period for its own part,
+    as it does while the loop comes down from duty 1 after an open sensor.
     """
     time, gate, direction = _checked(time, gate, direction, threshold)
 
@@ -48,7 +50,7 @@ def duty(time, gate, direction, threshold, periods=None):
     intervals = _on_intervals(time, gate, threshold)
     on_times = np.empty(periods)
     for k in range(periods):
-        on_times[k] = _on_time(intervals, starts[k], starts[k + 1], k)
+        on_times[k] = _on_time(intervals, starts[k], starts[k + 1], k, straddle)
 
     lengths = np.diff(starts)
     total = starts[-1] - starts[0]
@@ -162,14 +164,18 @@ def _on_intervals(time, gate, threshold):
     return np.column_stack((rises, falls))
 
 
-def _on_time(intervals, start, end, k):
-    """t_on of one period, which must hold at most one on-interval."""
+def _on_time(intervals, start, end, k, straddle=False):
+    """t_on of one period, which must hold at most one on-interval, or two where they may straddle its ends."""
     overlap = np.minimum(intervals[:, 1], end) - np.maximum(intervals[:, 0], start)
     inside = intervals[overlap > 0]
     if len(inside) == 0:
         return 0.0
     if len(inside) == 1 and inside[0, 0] <= start and inside[0, 1] >= end:
         return end - start
+    if straddle:
+        if len(inside) > 2:
+            raise WaveformError(f"period {k} has {len(inside)} on-intervals (chattering gate)")
+        return float(overlap[overlap > 0].sum())
     if inside[0, 0] < start or inside[-1, 1] > end:
         raise WaveformError(f"gate is on at a top turn of period {k} but not for the whole period (swapped direction edge?)")
     if len(inside) > 1:

@@ -226,14 +226,14 @@ def section_state(session, instant):
 
 def power_up(board, folder):
     """Plain deck from a supply ramp, with the whole state at its last section."""
-    runner = Runner(board, folder)
+    runner = Runner(board, folder, straddle=True)
     path = Path(folder) / "start.sp"
     path.write_text(deck(Board(board.vdd, board.sensor, ramp=RAMP), {}, START))
     runner.session.run(path)
     time_axis = runner.session.vector("time")
     counted = time_axis >= SKIP
     reading = pwm.duty(time_axis[counted], runner.session.vector("xdut.ph")[counted],
-                       runner.session.vector("tri")[counted], board.vdd / 2)
+                       runner.session.vector("tri")[counted], board.vdd / 2, straddle=True)
     section = reading.starts[-1] - LEAD
     runner.period = float(np.mean(reading.lengths))
     trace = Trace()
@@ -264,7 +264,7 @@ def hold(board, kind, folder):
     vdd = board.vdd
     stand_in = OPEN if kind == "open" else SHORT
     rail = 1.0 if kind == "open" else 0.0
-    runner = Runner(Board(vdd, stand_in), folder / "hold")
+    runner = Runner(Board(vdd, stand_in), folder / "hold", straddle=True)
     level = 0.75 * vdd + 0.05 if kind == "open" else 0.25 * vdd - 0.05
     state = {"sns": vdd if kind == "open" else 0.0, "xdut.triv": vdd / 4 - 0.1}
     state |= dict.fromkeys(INTEGRATOR_START, level)
@@ -323,7 +323,7 @@ def run_case(case, corner, folder, environment, limit=LIMIT):
             runner, trace, state, offset, result.periods = power_up(board, folder)
         else:
             holder, state, result.held, result.periods, result.note = hold(board, kind, folder)
-            runner = Runner(board, folder, session=holder.session, period=holder.period)
+            runner = Runner(board, folder, session=holder.session, period=holder.period, straddle=True)
             trace, offset = Trace(), 0.0
 
         # CHUNKS

@@ -316,3 +316,23 @@ def test_wrdata_empty_raises(tmp_path, text):
 def test_wrdata_missing_file_raises(tmp_path):
     with pytest.raises(WaveformError):
         read_wrdata(tmp_path / "absent.txt", 2)
+
+
+def test_straddle_reads_a_gate_on_across_a_top_turn_in_each_period():
+    # triangle period 10 with top turns (falls of direction) at 10, 20 and 30; the gate
+    # is on from 8 to 13 and from 18 to 24, as the loop comes down from duty 1
+    time = np.linspace(0.0, 35.0, 35001)
+    direction = np.where((time % 10.0) < 5.0, 0.0, 1.8)
+    gate = np.where(((time >= 8.0) & (time < 13.0)) | ((time >= 18.0) & (time < 24.0)), 1.8, 0.0)
+    with pytest.raises(WaveformError, match="top turn"):
+        duty(time, gate, direction, 0.9)
+    reading = duty(time, gate, direction, 0.9, straddle=True)
+    assert reading.on_times == pytest.approx([5.0, 4.0], abs=2e-3)
+
+
+def test_straddle_still_rejects_a_chattering_gate():
+    time = np.linspace(0.0, 20.0, 20001)
+    direction = np.where((time % 10.0) < 5.0, 0.0, 1.8)
+    gate = np.where(((time % 2.0) >= 1.0), 1.8, 0.0)
+    with pytest.raises(WaveformError, match="chattering"):
+        duty(time, gate, direction, 0.9, straddle=True)

@@ -60,6 +60,8 @@ Each entry is a failure met while building the readout, with its cause and the f
 - At ss_cold the search still wandered after the charge tolerance was set. Run on from one state, the duty of single periods jumped between about 0.3962 and 0.3984, and the period between 240.6 and 241.7 us, from one period to the next, while SNS and VCTRL stayed within microvolts. At a 0.1 us step and reltol 1e-5 every period was 241.94 us to 1 ns, so the jumps were numerical: with 0.5 us steps the turns at ss_cold, where the comparators' outputs ramp slowly, were found up to a microsecond late. A trtol of 2 removed the jumps at 34 % more cost, and a 0.2 us step limit removed them at no more cost than 0.5 us at ss_cold. The step limit is now 0.2 us in every settled-loop run, which moved the settled duty at tt by 0.00014 %, and the coarse search at ss_cold then converged in six runs.
 - At ss_cold the pre-roll waited on a node of the second stage's poly load (xrl10.rb), which follows the integrator within nanoseconds, so every re-centring of VCTRL moved it by most of its own step. Those load nodes are now left out of the pre-roll's wait.
 - The diode divider carried 0.1 nA at ss_cold, and its taps settled over milliseconds as the comparators' kickback charged them, a third slow state beside SNS and the integrator. The divider is now a poly ladder of four 2.7 MOhm sections with the same capacitors across them. Its taps sit at exact quarters of VDD and settle within about 25 us at every corner, the divider's ripple bench reads no tap shift, and the settled duty at tt moved by 0.0001 %.
+- At ss_cold and 1.98 V the latch still answered some bottom turns 0.17 us early at the 0.2 us step, two periods in eleven, which moved the ten-period duty by about 0.016 %, three times the fine stop. A truncation tolerance (trtol) of 2 in place of ngspice's 7 made every period the same to 4 ns. The searches with the 0.005 % stop (supply, settling, sw_capacitance) run at trtol 2, which at tt costs about 30 % more a period and moved the ten-period duty by 0.0016 %. Their pre-roll and the coarse searches keep trtol 7.
+- The pre-roll waited until no node outside the slow states moved by more than its quiet level between sections. The amplifier's inner nodes follow its input error and the integrator, and each pre-roll run re-centres both, so at ss_cold and at tt with 1.62 V its mirror and boost copy moved by 30 to 250 uV from run to run however long it went on, and the fine pre-roll used all eight runs. The pre-roll now waits only on the references, the taps and the bias, after at least four runs, which is eight of the mirror's time constants.
 - convert, power and ripple settle the same loop with the same stop at one corner, and each ran its own search. The first of them to start now runs it and the others read its state, keyed by the netlists, the board and the stop. At tt the three benches took 34 CPU-minutes together, of which the five ripple windows took 22.
 - With the ladder in place, the twg_supply bench read 27.7 % of change at ss_cold, where the triangle's periods at both supplies differed by 0.9 %. It counted the falls of TRI from the samples of the whole run and then asked the measures for the last four by number, and the measures found one fall fewer, so three periods were taken as four. The bench now measures four periods from the first top turn after 1 ms, and runs 2.6 ms in place of 3 ms, since the ladder's taps settle at once.
 - The start-up bench now runs 20 ms in place of 30 ms. At 50 kOhm it read a duty ratio of 0.9755 at tt, well inside the row's window, in 14 CPU-minutes.
@@ -115,3 +117,5 @@ Each entry is a failure met while building the readout, with its cause and the f
 - In a first trial of the recovery sweep, holding the loop at duty 0 with a shorted sensor, the triangle made a stray turn near its bottom while the switch was on, which gave two periods of 116 us that the pulse-width reader refused. A later trial on the present circuit did not show it. The hold now carries its state on through such a run and says so in its row.
 - An edit to spice/ during a trial ended a run with "IC on non-existent node", so the sweep copies the cells into its run folder when it starts.
 - Even so, the first whole run at commit 01c6f93 spent 37 to 40 s of CPU per period with twelve simulations sharing the 8 cores, which put the supply bench's searches near 75 minutes. The settling bench, which checks the search's stop rule at tt and does not bear on the circuit, now runs outside CI (make settling), and the benches with the coarse stop let their pre-roll end once no fast node moves by more than 200 uV.
+- The hold runs with the sensor open found a runt on TRI in three runs out of three and the case gave up. Those runs used the coarse options, reltol 1e-4 without the charge tolerance that keeps the triangle's latch from ringing. With chgtol 1e-17 added to the coarse options, the first hold run read its periods without a runt.
+- The open case then stopped at its first chunk, because the period reader refused a gate that was on at a top turn and went off within the period. That is how the loop leaves duty 1 after an open sensor, so the sweep's reads now count such a gate in each period for its own part, while a gate with more than two on-intervals in a period still fails.
