@@ -245,6 +245,22 @@ Every run uses Gear integration and a gmin of 1e-15 S. The settled-loop benches 
 
 The tests use numpy, scipy and pytest, and `doc/plots.py` uses matplotlib. Every package named by the specification is served by the registries here, so none is replaced.
 
+## Runs outside CI
+
+These runs take longer than CI allows, so they are make targets. The figures below are from their runs on the circuit of commit 4f1afda, with the machine shared by the other runs listed here.
+
+| Run | What it showed | CPU minutes |
+|---|---|---|
+| `make settling` | starts 1 % above and 1 % below at tt settled to duties of 0.39680483 and 0.39680433, a spread of 0.00012 % against the row's 0.02 % | 78 |
+| `make sw-capacitance` | with 3 pF on SW the loop settled at 0.39680439 and with 15 pF at 0.38460116, 3.12 % apart or 0.26 % of reading per pF | 75 |
+| `make recovery` with a 25 ms limit | five cases at tt, none within 0.1 % of its settled duty by 25 ms (below) | 199 |
+
+The SW-capacitance run shows the loop as it is now: the precharge buffer still misses two of its rows, so the top holds the precharge gate off and SW charges from SNS through the thermistor. The 0.26 % per pF agrees with R_ref C_SW f_TRI, 0.25 % per pF at 5 kHz, so the loop adds nothing beyond the block figure. With the buffer in the top the precharge bench predicts 0.0012 to 0.0035 % per pF.
+
+The recovery run was cut to 25 ms of circuit time after each event (`python3 sweeps/recovery.py doc/recovery.md --set tt --jobs 5 --limit 25`, where the target's own limit is 300 ms), because a case took about 17 CPU-seconds a period on the shared machine, some 7 CPU-hours for 300 ms. No case came within 0.1 % of its extrapolated settled duty by then, and none latched. At 25 ms the last ten-period windows read 0.8674 after an open sensor at 400 kOhm, still coming down from duty 1, 0.0984 after a short at 50 kOhm, and 0.0984, 0.4216 and 0.7830 after power-up at 50, 200 and 400 kOhm, where R_sen/R_ref is 0.1, 0.4 and 0.8. `doc/recovery.md` holds the table that the run wrote, and the time to a valid reading is not known yet.
+
+`make crossings` ran each block's shortest bench at the four crossings of the ranges on the circuit of commit 03e6616 (`doc/crossings.md`). It has not been run again since the comparator and the divider changed. The comparator's own bench at two crossings was run again afterwards and is given in `signoff/pending`.
+
 ## Layout
 
 The ratio arms, the input pair and the switch are drawn by one klayout.db script, `layout/core.py` (`make layout`), and checked by the sign-off in KLayout and Magic (DRC), netgen (LVS) and a capacitance-only extraction, which every bench of `signoff/homir.toml` then simulates in place of the schematic. `doc/layout_plot.py` makes the pictures below from the built GDS.
