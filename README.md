@@ -30,7 +30,7 @@ The error amplifier integrates SNS against the ratio node VA. Its output VCTRL i
 | PWM | output | high while the switch conducts |
 | TRI | output | high while the triangle rises |
 
-Each cell is one hand-written subcircuit in `spice/`. The leaf cells (homir_bias, homir_arms, homir_vafilter, homir_switch, homir_driver, homir_pair, homir_comp, homir_divider) are listed in the sign-off configuration, and the benches include their parents (homir_amp, homir_twg and the top, homir).
+Each cell is one hand-written subcircuit in `spice/`. The leaf cells (homir_bias, homir_arms, homir_vafilter, homir_switch, homir_driver, homir_pair, homir_comp, homir_divider) are listed in the sign-off configuration, and the benches include their parents (homir_amp, homir_twg and the top, homir). Two more leaf cells, the precharge driver homir_predriver and the SNS buffer homir_prebuf, run in the precharge benches only, because the top still holds the precharge gate off.
 
 ## Results
 
@@ -239,7 +239,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 The configurations are `signoff/homir.toml` (kind models, with every row of the specification and our own rows) and one configuration of kind analog for each drawn cell (`homir_arms`, `homir_pair`, `homir_switch`), which checks its DRC, LVS and extraction and holds one row on that cell alone.
 
-The settled-loop benches (convert, settling, supply, ripple, power) do not wait for the loop, whose slow mode has a time constant near 15 ms at 200 kOhm. They find its periodic steady state by Newton shooting on SNS and VCTRL (`homir/settle.py`, driven through ngspice's shared library by `homir/loop.py`). Each run starts from a full set of node voltages at a section 10 us before a top turn, with every node moved along the slow manifold fitted to earlier sections. A pre-roll first brings the references, the taps and the amplifier's inner nodes to rest, with VCTRL placed where it slices the measured triangle at the nominal duty. The supply bench and the settling check stop when an update moves the duty by less than 0.005 % and a following ten-period window agrees within 0.01 %, and the window's own drift must call for less than 0.01 % as well. convert, power and ripple only need a function window, a current, or runs compared from one state, so they stop at 0.1 % with five-period search runs. They settle the same loop at one corner, so the first of them to start runs the search and the others read its state. A search takes at most twelve runs after its pre-roll and fails when it does not converge. The ripple bench runs its quiet window and four ripple phases side by side, each in a process of its own.
+The settled-loop benches (convert, settling, supply, ripple, power) do not wait for the loop, whose slow mode has a time constant near 15 ms at 200 kOhm. They find its periodic steady state by Newton shooting on SNS and VCTRL (`homir/settle.py`, driven through ngspice's shared library by `homir/loop.py`). Each run starts from a full set of node voltages at a section 10 us before a top turn, with every node moved along the slow manifold fitted to earlier sections. A pre-roll of at least four runs first brings the references, the taps and the bias to rest, and with them the amplifier's inner nodes, with VCTRL placed where it slices the measured triangle at the nominal duty. The supply bench and the settling check stop when an update moves the duty by less than 0.005 % and a following ten-period window agrees within 0.01 %, and the window's own drift must call for less than 0.01 % as well. convert, power and ripple only need a function window, a current, or runs compared from one state, so they stop at 0.1 % with five-period search runs. They settle the same loop at one corner, so the first of them to start runs the search and the others read its state. A search takes at most twelve runs after its pre-roll and fails when it does not converge. The ripple bench runs its quiet window and four ripple phases side by side, each in a process of its own.
 
 Every run uses Gear integration and a gmin of 1e-15 S. The settled-loop benches set reltol to 3e-5 and chgtol to 1e-17 C with a 0.2 us step limit, the searches with the 0.005 % stop also set trtol to 2, and every bench that runs the triangle generator sets the same charge tolerance. The settled-loop decks merge the drawn cells' parallel fingers of one size into one instance, which gives the same currents and charges at a quarter less cost. The reasons, with the profile of the search's cost, are in `doc/notes.md`.
 
