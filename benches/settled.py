@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from homir.loop import FINE, OPTIONS, PARENTS, ROOT, Board, Runner, environment_vdd  # noqa: E402
+from homir.loop import FINE, OPTIONS, Board, Runner, cell_files, environment_vdd  # noqa: E402
 from homir.loopgain import R_REF  # noqa: E402
 from homir.figures import relative_change, worst_shift  # noqa: E402
 from homir.settle import Settled, settle  # noqa: E402
@@ -98,8 +98,7 @@ def shared_settled(board):
     lines, which name the bench), the board and the stop.
     """
     key = hashlib.sha256()
-    for path in [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + \
-            [ROOT / "spice" / f"{name}.spice" for name in PARENTS]:
+    for path in [os.environ["SIGNOFF_HEADER"]] + cell_files():
         key.update(b"".join(line for line in Path(path).read_bytes().splitlines(True) if not line.startswith(b"*")))
     key.update(repr((board, OPTIONS, COARSE_STOP, STEP, WINDOW, MAX_RUNS, QUIET[COARSE_STOP])).encode())
     place = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve().parent.parent / "settled"

@@ -74,20 +74,9 @@ CTRI tri 0 20f
 """
 
 
-def cell_files(folder=None):
-    """The leaf cells come from the sign-off netlist; their parents are the project's own files.
-
-    Given a folder, the leaf cells are a copy there with the drawn cells' parallel fingers
-    merged, which costs a quarter less per period and moved the settled duty at tt by
-    0.00006 %.
-    """
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    if folder is not None:
-        target = Path(folder) / "cells_merged.spice"
-        if not target.exists():
-            merge_file(netlist, target, os.environ["SIGNOFF_HEADER"])
-        netlist = str(target)
-    return [netlist] + [str(ROOT / "spice" / f"{name}.spice") for name in PARENTS]
+def cell_files(netlist=None):
+    """The leaf cells come from the sign-off netlist, or a copy of it; their parents are the project's own files."""
+    return [netlist or os.environ["SIGNOFF_NETLIST"]] + [str(ROOT / "spice" / f"{name}.spice") for name in PARENTS]
 
 
 # The shooting search differentiates runs a few millivolts apart. At the default
@@ -103,9 +92,9 @@ COARSE = ".option reltol=1e-4 chgtol=1e-17"  # for runs that only bring a circui
 FINE = ".option reltol=3e-5 chgtol=1e-17 trtol=2"
 
 
-def deck(board, initial, stop, options=OPTIONS, folder=None):
+def deck(board, initial, stop, options=OPTIONS, netlist=None):
     lines = ["* homir settled loop", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
-    lines += [f'.include "{path}"' for path in cell_files(folder)]
+    lines += [f'.include "{path}"' for path in cell_files(netlist)]
     lines.append(options)
     lines.append(board.sources())
     lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(initial.items())]
@@ -143,11 +132,16 @@ class Runner:
     options: str = OPTIONS  # of the search runs; the pre-roll keeps OPTIONS
     straddle: bool = False  # read periods whose gate is on at a top turn, see pwm.duty
     log: list = field(default_factory=list)
+    netlist: str = None  # the leaf cells as the runs include them
 
     def __post_init__(self):
         self.folder = Path(self.folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "cells_merged.spice").unlink(missing_ok=True)
+
+        # The drawn cells' parallel fingers merged into one instance each cost a quarter
+        # less per period and moved the settled duty at tt by 0.00006 %.
+        self.netlist = str(self.folder / "cells_merged.spice")
+        merge_file(os.environ["SIGNOFF_NETLIST"], self.netlist, os.environ["SIGNOFF_HEADER"])
         if self.session is None:
             self.session = Session(self.folder / "ngspice.log")
             for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
@@ -157,7 +151,7 @@ class Runner:
         self.count += 1
         stop = LEAD + periods * self.period * margin + 4 * LEAD
         path = self.folder / f"run{self.count}.sp"
-        path.write_text(deck(self.board, initial, stop, options, self.folder))
+        path.write_text(deck(self.board, initial, stop, options, self.netlist))
         self.session.run(path)
         time = self.session.vector("time")
         threshold = self.board.vdd / 2
