@@ -63,6 +63,7 @@ Each entry is a failure met while building the readout, with its cause and the f
 - At ss_cold and 1.98 V the latch still answered some bottom turns 0.17 us early at the 0.2 us step, two periods in eleven, which moved the ten-period duty by about 0.016 %, three times the fine stop. A truncation tolerance (trtol) of 2 in place of ngspice's 7 made every period the same to 4 ns. The searches with the 0.005 % stop (supply, settling, sw_capacitance) run at trtol 2, which at tt costs about 30 % more a period and moved the ten-period duty by 0.0016 %. Their pre-roll and the coarse searches keep trtol 7.
 - The pre-roll waited until no node outside the slow states moved by more than its quiet level between sections. The amplifier's inner nodes follow its input error and the integrator, and each pre-roll run re-centres both, so at ss_cold and at tt with 1.62 V its mirror and boost copy moved by 30 to 250 uV from run to run however long it went on, and the fine pre-roll used all eight runs. The pre-roll now waits only on the references, the taps and the bias, after at least four runs, which is eight of the mirror's time constants.
 - convert, power and ripple settle the same loop with the same stop at one corner, and each ran its own search. The first of them to start now runs it and the others read its state, keyed by the netlists, the board and the stop. At tt the three benches took 34 CPU-minutes together, of which the five ripple windows took 22.
+- The first shared search keyed each bench's netlist by its whole text, whose first comment line names the bench, so convert, power and ripple at tt each ran the search. The key now leaves out comment lines.
 - With the ladder in place, the twg_supply bench read 27.7 % of change at ss_cold, where the triangle's periods at both supplies differed by 0.9 %. It counted the falls of TRI from the samples of the whole run and then asked the measures for the last four by number, and the measures found one fall fewer, so three periods were taken as four. The bench now measures four periods from the first top turn after 1 ms, and runs 2.6 ms in place of 3 ms, since the ladder's taps settle at once.
 - The start-up bench now runs 20 ms in place of 30 ms. At 50 kOhm it read a duty ratio of 0.9755 at tt, well inside the row's window, in 14 CPU-minutes.
 
