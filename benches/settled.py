@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from homir.loop import FINE, OPTIONS, Board, Runner, cell_files, environment_vdd  # noqa: E402
+from homir.loop import OPTIONS, Board, Runner, cell_files, environment_vdd  # noqa: E402
 from homir.loopgain import R_REF  # noqa: E402
 from homir.figures import relative_change, worst_shift  # noqa: E402
 from homir.settle import Settled, settle  # noqa: E402
@@ -48,7 +48,7 @@ def folder(name):
 
 def settled(board, name, offset=0.0, stop=FINE_STOP):
     """Settle the loop from a start offset by a fraction of each slow state."""
-    runner = Runner(board, folder(name), options=FINE if stop == FINE_STOP else OPTIONS)
+    runner = Runner(board, folder(name))
     duty = board.sensor / R_REF
     # The search starts near the ideal balance, SNS at VA and the duty at R_sen/R_ref.
     runner.start(duty, scale=1 + offset, quiet=QUIET[stop])

@@ -31,9 +31,11 @@ CTRI tri 0 20f
 * The last 6 ms hold the periods that are measured and the twenty before them. At
 * 50 kOhm the duty came within 10 % of its end value from about 10 ms and within 1 %
 * from about 24 ms, so a 20 ms run shows conversion well inside the row's window.
-* The charge tolerance keeps the triangle's latch from ringing into a runt on TRI, as
-* it did once at 29 ms without it.
-.option chgtol=1e-17
+* The tolerances are those of the settled-loop runs (homir/loop.py): a truncation
+* tolerance of 2 and a charge tolerance of 1e-15 C keep the triangle's latch from
+* answering early or ringing into a runt on TRI, as it did once at 29 ms with the
+* kit's defaults.
+.option chgtol=1e-15 trtol=2
 .tran 0.25u 20m 14m 0.5u
 .save v(xdut.ph) v(tri)
 .control

@@ -79,17 +79,16 @@ def cell_files(netlist=None):
     return [netlist or os.environ["SIGNOFF_NETLIST"]] + [str(ROOT / "spice" / f"{name}.spice") for name in PARENTS]
 
 
-# The shooting search differentiates runs a few millivolts apart. At the default
-# tolerances the duty of such runs scatters by 1e-4, and at ss_cold the triangle's
-# turns jitter by 0.2 us, since the comparators there carry sub-nA currents. The
-# charge tolerance also keeps the triangle's latch from ringing into runts on TRI.
-OPTIONS = ".option reltol=3e-5 chgtol=1e-17"
-COARSE = ".option reltol=1e-4 chgtol=1e-17"  # for runs that only bring a circuit near a state, never for a measured duty
-
-# Searches that stop at 0.005 % of duty. At ss_cold and 1.98 V the latch still answered
-# some turns 0.17 us early at the 0.2 us step, one period in five, which scattered the
-# ten-period duty by 0.016 %; a truncation tolerance of 2 in place of 7 removed it.
-FINE = ".option reltol=3e-5 chgtol=1e-17 trtol=2"
+# The shooting search differentiates runs a few millivolts apart, so each run's duty
+# must not scatter with the tolerances. ngspice's truncation tolerance of 7 let the
+# triangle's latch answer its turns up to 0.4 us early: a five-period duty at tt and
+# 1.62 V moved by 0.1 %, and at ss_cold and 1.98 V one turn in five came 0.17 us
+# early. A tolerance of 2 with a charge tolerance of 1e-15 C and reltol 1e-4 costs
+# 0.57 of the older set (reltol 3e-5, 1e-17 C) a period, and the settled duty at tt
+# and 1.62 V moved by 0.00005 % against it. A charge tolerance of 1e-14 C moved the
+# five-period duty by 0.09 %, and device bypass moved the settled duty by 0.006 %.
+# The pre-roll, the searches and the windows all run with this set.
+OPTIONS = ".option reltol=1e-4 chgtol=1e-15 trtol=2"
 
 
 def deck(board, initial, stop, options=OPTIONS, netlist=None):
@@ -129,7 +128,6 @@ class Runner:
     searched: int = 0  # records before the search began
     period: float = 200e-6
     count: int = 0
-    options: str = OPTIONS  # of the search runs; the pre-roll keeps OPTIONS
     straddle: bool = False  # read periods whose gate is on at a top turn, see pwm.duty
     log: list = field(default_factory=list)
     netlist: str = None  # the leaf cells as the runs include them
@@ -230,7 +228,7 @@ class Runner:
 
     def __call__(self, target, periods):
         target = np.asarray(target, dtype=float)
-        record = self.simulate(self.shifted(target), periods, margin=1.15, options=self.options)
+        record = self.simulate(self.shifted(target), periods, margin=1.15)
         end = self.slow(record.state)
         print(f"* {self.folder.name} run {self.count}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> {end[1]:.6f} V, "
               f"duty {record.reading.duty:.7f} over {periods} periods", flush=True)

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from homir import loop, pwm  # noqa: E402
-from homir.loop import COARSE, INTEGRATOR_START, LEAD, PARENTS, Board, Runner, deck  # noqa: E402
+from homir.loop import INTEGRATOR_START, LEAD, PARENTS, Board, Runner, deck  # noqa: E402
 from homir.ngspice import SimulationError  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "homir.toml"
@@ -273,7 +273,7 @@ def hold(board, kind, folder):
     for count in range(most):
         remark = ""
         try:
-            record = runner.simulate(state, HOLD_PERIODS, margin=1.6 if count == 0 else 1.15, options=COARSE)
+            record = runner.simulate(state, HOLD_PERIODS, margin=1.6 if count == 0 else 1.15)
             duty, state = record.reading.duty, record.state
         except pwm.WaveformError as error:
             duty, state = loose_reading(runner.session, vdd)

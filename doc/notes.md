@@ -61,6 +61,20 @@ Each entry is a failure met while building the readout, with its cause and the f
 - At ss_cold the pre-roll waited on a node of the second stage's poly load (xrl10.rb), which follows the integrator within nanoseconds, so every re-centring of VCTRL moved it by most of its own step. Those load nodes are now left out of the pre-roll's wait.
 - The diode divider carried 0.1 nA at ss_cold, and its taps settled over milliseconds as the comparators' kickback charged them, a third slow state beside SNS and the integrator. The divider is now a poly ladder of four 2.7 MOhm sections with the same capacitors across them. Its taps sit at exact quarters of VDD and settle within about 25 us at every corner, the divider's ripple bench reads no tap shift, and the settled duty at tt moved by 0.0001 %.
 - At ss_cold and 1.98 V the latch still answered some bottom turns 0.17 us early at the 0.2 us step, two periods in eleven, which moved the ten-period duty by about 0.016 %, three times the fine stop. A truncation tolerance (trtol) of 2 in place of ngspice's 7 made every period the same to 4 ns. The searches with the 0.005 % stop (supply, settling, sw_capacitance) run at trtol 2, which at tt costs about 30 % more a period and moved the ten-period duty by 0.0016 %. Their pre-roll and the coarse searches keep trtol 7.
+- The fine searches at trtol 2 took 76 to 84 CPU-minutes a corner in the whole run of commit 4f1afda, and the ripple bench 49 to 53, which held CI near an hour. A new profile ran five periods from one state at tt and 1.62 V (circuit of commit 93dcc6a, five runs side by side on the 8 cores) and compared the duty and the end of both slow states against the search's set then, reltol 3e-5, chgtol 1e-17 C and trtol 2. The truncation tolerance of 7 left in the pre-roll and the coarse searches moved that duty by 0.1 %, because the triangle's turns came up to 0.4 us early, so the coarse stop of 0.1 % sat at the level of that error.
+
+| Options (0.2 us step limit) | Time points | CPU s | Duty change | End of VCTRL |
+|---|---|---|---|---|
+| reltol 3e-5, chgtol 1e-17, trtol 2 (before) | 30175 | 44 to 54 | | |
+| reltol 3e-5, chgtol 1e-17, trtol 7 (pre-roll before) | 20980 | 39 | -0.099 % | |
+| reltol 3e-5, chgtol 1e-15, trtol 2, bypass | 18926 | 21 | -0.0009 % | -10.5 uV |
+| reltol 1e-4, chgtol 1e-14, trtol 2, bypass | 10109 | 10 | -0.087 % | |
+| reltol 1e-4, chgtol 1e-15, trtol 2, bypass | 15047 | 14 to 20 | -0.00003 % | |
+| reltol 1e-4, chgtol 1e-15, trtol 2 (now) | 15015 | 25 to 27 | -0.00014 % | 0.0 uV |
+| the same at a 0.3 us and a 0.5 us step limit | 13386, 12042 | 25, 23 | -0.0003 %, -0.0002 % | 0.1 uV |
+| trapezoidal integration | 22415 | 40 | -0.21 % | |
+
+  Device bypass looked free over five periods but moved the settled duty at tt by 0.004 % at 1.62 V with reltol 1e-4 and by 0.006 % with reltol 3e-5, against the 0.002 % allowed; its small drift of VCTRL a period adds up over the slow mode. Without bypass, reltol 1e-4 and chgtol 1e-15 C at trtol 2 settled the loop at tt to 0.39684185 at 1.62 V and 0.39674945 at 1.98 V, against 0.39684165 and 0.39674954 with the set before (0.00005 % and 0.00002 %). Every settled-loop run (pre-roll, searches and windows) and the start-up deck now use it. Alone with the other two corners and the ripple bench on the machine, the supply bench took 17 to 19 CPU-minutes a corner and about 10 minutes of wall time, the ripple bench at tt 12 CPU-minutes, and the start-up bench 9.5 minutes of wall time.
 - The pre-roll waited until no node outside the slow states moved by more than its quiet level between sections. The amplifier's inner nodes follow its input error and the integrator, and each pre-roll run re-centres both, so at ss_cold and at tt with 1.62 V its mirror and boost copy moved by 30 to 250 uV from run to run however long it went on, and the fine pre-roll used all eight runs. The pre-roll now waits only on the references, the taps and the bias, after at least four runs, which is eight of the mirror's time constants.
 - convert, power and ripple settle the same loop with the same stop at one corner, and each ran its own search. The first of them to start now runs it and the others read its state, keyed by the netlists, the board and the stop. At tt the three benches took 34 CPU-minutes together, of which the five ripple windows took 22.
 - The first shared search keyed each bench's netlist by its whole text, whose first comment line names the bench, so convert, power and ripple at tt each ran the search. The key now leaves out comment lines.
