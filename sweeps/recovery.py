@@ -228,7 +228,7 @@ def power_up(board, folder):
     """Plain deck from a supply ramp, with the whole state at its last section."""
     runner = Runner(board, folder, straddle=True)
     path = Path(folder) / "start.sp"
-    path.write_text(deck(Board(board.vdd, board.sensor, ramp=RAMP), {}, START))
+    path.write_text(deck(Board(board.vdd, board.sensor, ramp=RAMP), {}, START, netlist=runner.netlist))
     runner.session.run(path)
     time_axis = runner.session.vector("time")
     counted = time_axis >= SKIP
