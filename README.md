@@ -241,25 +241,25 @@ The configurations are `signoff/homir.toml` (kind models, with every row of the 
 
 The settled-loop benches (convert, settling, supply, ripple, power) do not wait for the loop, whose slow mode has a time constant near 15 ms at 200 kOhm. They find its periodic steady state by Newton shooting on SNS and VCTRL (`homir/settle.py`, driven through ngspice's shared library by `homir/loop.py`). Each run starts from a full set of node voltages at a section 10 us before a top turn, with every node moved along the slow manifold fitted to earlier sections. A pre-roll of at least four runs first brings the references, the taps and the bias to rest, and with them the amplifier's inner nodes, with VCTRL placed where it slices the measured triangle at the nominal duty. The supply bench and the settling check stop when an update moves the duty by less than 0.005 % and a following ten-period window agrees within 0.01 %, and the window's own drift must call for less than 0.01 % as well. convert, power and ripple only need a function window, a current, or runs compared from one state, so they stop at 0.1 % with five-period search runs. They settle the same loop at one corner, so the first of them to start runs the search and the others read its state. A search takes at most twelve runs after its pre-roll and fails when it does not converge. The ripple bench runs its quiet window and four ripple phases side by side, each in a process of its own.
 
-Every run uses Gear integration and a gmin of 1e-15 S. The settled-loop benches set reltol to 3e-5 and chgtol to 1e-17 C with a 0.2 us step limit, the searches with the 0.005 % stop also set trtol to 2, and every bench that runs the triangle generator sets the same charge tolerance. The settled-loop decks merge the drawn cells' parallel fingers of one size into one instance, which gives the same currents and charges at a quarter less cost. The reasons, with the profile of the search's cost, are in `doc/notes.md`.
+Every run uses Gear integration and a gmin of 1e-15 S. The settled-loop benches and the start-up bench keep the sign-off's reltol of 1e-4 and set trtol to 2 and chgtol to 1e-15 C, the settled-loop runs with a 0.2 us step limit; the triangle generator's own benches set chgtol to 1e-17 C. The settled-loop decks merge the drawn cells' parallel fingers of one size into one instance, which gives the same currents and charges at a quarter less cost. The reasons, with the profile of the search's cost, are in `doc/notes.md`.
 
 The tests use numpy, scipy and pytest, and `doc/plots.py` uses matplotlib. Every package named by the specification is served by the registries here, so none is replaced.
 
 ## Runs outside CI
 
-These runs take longer than CI allows, so they are make targets. The figures below are from their runs on the circuit of commit 4f1afda, with the machine shared by the other runs listed here.
+These runs take longer than CI allows, so they are make targets. The figures below are from their runs on the circuit and code of commit 7013cea, run side by side on the 8 cores.
 
 | Run | What it showed | CPU minutes |
 |---|---|---|
-| `make settling` | starts 1 % above and 1 % below at tt settled to duties of 0.39680483 and 0.39680433, a spread of 0.00012 % against the row's 0.02 % | 78 |
-| `make sw-capacitance` | with 3 pF on SW the loop settled at 0.39680439 and with 15 pF at 0.38460116, 3.12 % apart or 0.26 % of reading per pF | 75 |
-| `make recovery` with a 25 ms limit | five cases at tt, none within 0.1 % of its settled duty by 25 ms (below) | 199 |
+| `make settling` | starts 1 % above and 1 % below at tt settled to duties of 0.39680434 and 0.39680441, a spread of 0.000018 % against the row's 0.02 % | 18 |
+| `make sw-capacitance` | with 3 pF on SW the loop settled at 0.39680435 and with 15 pF at 0.38460090, 3.12 % apart or 0.26 % of reading per pF | 20 |
+| `make recovery` with a 25 ms limit | five cases at tt on the circuit of commit 4f1afda with the older tolerances, none within 0.1 % of its settled duty by 25 ms (below) | 199 |
 
 The SW-capacitance run shows the loop as it is now: the precharge buffer still misses two of its rows, so the top holds the precharge gate off and SW charges from SNS through the thermistor. The 0.26 % per pF agrees with R_ref C_SW f_TRI, 0.25 % per pF at 5 kHz, so the loop adds nothing beyond the block figure. With the buffer in the top the precharge bench predicts 0.0012 to 0.0035 % per pF.
 
 The recovery run was cut to 25 ms of circuit time after each event (`python3 sweeps/recovery.py doc/recovery.md --set tt --jobs 5 --limit 25`, where the target's own limit is 300 ms), because a case took about 17 CPU-seconds a period on the shared machine, some 7 CPU-hours for 300 ms. No case came within 0.1 % of its extrapolated settled duty by then, and none latched. At 25 ms the last ten-period windows read 0.8674 after an open sensor at 400 kOhm, still coming down from duty 1, 0.0984 after a short at 50 kOhm, and 0.0984, 0.4216 and 0.7830 after power-up at 50, 200 and 400 kOhm, where R_sen/R_ref is 0.1, 0.4 and 0.8. `doc/recovery.md` holds the table that the run wrote, and the time to a valid reading is not known yet.
 
-`make crossings` ran each block's shortest bench at the four crossings of the ranges on the circuit of commit 03e6616 (`doc/crossings.md`). It has not been run again since the comparator and the divider changed. The comparator's own bench at two crossings was run again afterwards and is given in `signoff/pending`.
+`make crossings` ran each block's shortest bench at the four crossings of the ranges on the circuit of commit 93dcc6a, the same circuit as 7013cea (`doc/crossings.md`). Every row held there except the precharge buffer's: precharge_per_pf missed at ff_hot_lo (0.0042 %) and ss_passives_low (0.0035 %), and precharge_ramp_lag at all four (408 to 587 uV). Those rows stay open in `signoff/pending` after three recorded attempts each.
 
 ## Layout
 
