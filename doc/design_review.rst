@@ -163,7 +163,9 @@ covers a case is not built yet, the row says so and the case is listed in
      - The time to a valid reading after power-up was shown only at 50 kOhm.
      - misleading figure
      - None to the circuit.
-     - The ``recovery`` make target records it at 50, 200 and 400 kOhm.
+     - The ``recovery`` make target, run at commit 7013cea: a valid reading 36.5, 80.8
+       and 94.9 ms after power-up at 50, 200 and 400 kOhm, 34.2 ms after a short and
+       169.0 ms after an open sensor, none latched (README, Runs outside CI).
    * - P1
      - A buffer of 1.5 uA supplies 7.5 pC of the 29.7 pC that 33 pF needs in 5 us, so
        0.2 % of reading per pF still comes from SNS.

@@ -253,11 +253,11 @@ These runs take longer than CI allows, so they are make targets. The figures bel
 |---|---|---|
 | `make settling` | starts 1 % above and 1 % below at tt settled to duties of 0.39680434 and 0.39680441, a spread of 0.000018 % against the row's 0.02 % | 18 |
 | `make sw-capacitance` | with 3 pF on SW the loop settled at 0.39680435 and with 15 pF at 0.38460090, 3.12 % apart or 0.26 % of reading per pF | 20 |
-| `make recovery` with a 25 ms limit | five cases at tt on the circuit of commit 4f1afda with the older tolerances, none within 0.1 % of its settled duty by 25 ms (below) | 199 |
+| `make recovery` | five cases at tt, every one within 0.1 % of its settled duty within 169 ms, none latched (below) | 216 |
 
 The SW-capacitance run shows the loop as it is now: the precharge buffer still misses two of its rows, so the top holds the precharge gate off and SW charges from SNS through the thermistor. The 0.26 % per pF agrees with R_ref C_SW f_TRI, 0.25 % per pF at 5 kHz, so the loop adds nothing beyond the block figure. With the buffer in the top the precharge bench predicts 0.0012 to 0.0035 % per pF.
 
-The recovery run was cut to 25 ms of circuit time after each event (`python3 sweeps/recovery.py doc/recovery.md --set tt --jobs 5 --limit 25`, where the target's own limit is 300 ms), because a case took about 17 CPU-seconds a period on the shared machine, some 7 CPU-hours for 300 ms. No case came within 0.1 % of its extrapolated settled duty by then, and none latched. At 25 ms the last ten-period windows read 0.8674 after an open sensor at 400 kOhm, still coming down from duty 1, 0.0984 after a short at 50 kOhm, and 0.0984, 0.4216 and 0.7830 after power-up at 50, 200 and 400 kOhm, where R_sen/R_ref is 0.1, 0.4 and 0.8. `doc/recovery.md` holds the table that the run wrote, and the time to a valid reading is not known yet.
+The recovery run (`make recovery`, five cases side by side, 5.4 to 5.8 CPU-seconds a period) gives the time from the event to the start of the first ten-period window from which every later window stays within 0.1 % of the settled duty, with the settled duty extrapolated from the last windows by Aitken's method, and each run stops at the first window that lies within 0.1 % of it. After power-up a reading is valid from 36.5 ms at 50 kOhm, 80.8 ms at 200 kOhm and 94.9 ms at 400 kOhm. After a shorted sensor, held at duty 0.003 and reconnected to 50 kOhm, it is valid from 34.2 ms, and after an open sensor, held at duty 1 and reconnected to 400 kOhm, from 169.0 ms, the slowest case. No case latched. The extrapolated duties (0.09925, 0.39687 and 0.79369 to 0.79372) lie within 0.02 % of the settled searches' at 200 kOhm. `doc/recovery.md` holds the table that the run wrote.
 
 `make crossings` ran each block's shortest bench at the four crossings of the ranges on the circuit of commit 93dcc6a, the same circuit as 7013cea (`doc/crossings.md`). Every row held there except the precharge buffer's: precharge_per_pf missed at ff_hot_lo (0.0042 %) and ss_passives_low (0.0035 %), and precharge_ramp_lag at all four (408 to 587 uV). Those rows stay open in `signoff/pending` after three recorded attempts each.
 
