@@ -127,7 +127,7 @@ covers a case is not built yet, the row says so and the case is listed in
      - The search started with VCTRL placed for an ideal triangle from VDD/4 to
        3 VDD/4, 16 mV from where the turns lie there. VCTRL now starts where it slices
        the triangle measured in the pre-roll, and the same search settles in six runs.
-     - Row ``supply_change``, met at every corner in the whole run of commit 4f1afda
+     - Row ``supply_change``, met at every corner in the whole run of commit d660dcd
        (0.023 % at tt, 0.017 % at ss_cold, 0.057 % at ff_hot). The scatter at ss_cold was
        numerical and a third slow state, the diode taps; the search now runs at a 0.2 us
        step and trtol 2, and the divider is a poly ladder.
@@ -137,10 +137,13 @@ covers a case is not built yet, the row says so and the case is listed in
      - A profiled step limit and tolerances, a stop for each row, five-period search
        runs under the coarse stop, the ripple windows side by side (P4), the settling
        check moved to a make target, merged fingers in the extracted switch, and one
-       coarse search shared by convert, power and ripple at each corner. Not enough:
-       the whole run of commit 4f1afda took 65 minutes, most of it in the supply
-       bench's two fine searches a corner.
-     - The bench times in the README from the final run. Listed in ``signoff/pending``.
+       coarse search shared by convert, power and ripple at each corner. The whole
+       run of commit 4f1afda still took 65 minutes, most of it in the supply bench's
+       two fine searches a corner. A second profile then set every settled-loop run
+       to reltol 1e-4, chgtol 1e-15 C and trtol 2, 0.57 of the cost a period, with
+       the settled duty at tt moved by 0.00005 %.
+     - The bench times in the README from the whole run of commit d660dcd: 1059 s on
+       8 cores, no bench over 15.5 minutes of wall time.
    * - F3
      - supply_ripple was 0.174 % at ss_cold, and the comparator alone referred 0.33 to
        0.52 mV of ripple to its decision, above the 0.3 mV planned for all decisions.
@@ -148,7 +151,8 @@ covers a case is not built yet, the row says so and the case is listed in
      - The comparator runs from VDD through about 200 kOhm and 19 pF, with a filtered
        NBIAS and a local pfet bias. The runt on TRI that held it back was numerical.
      - Row ``comp_ripple`` at tt and ss_cold (0.081 and 0.075 mV), and
-       ``supply_ripple`` on the extracted core (0.014 % at tt, 0.037 % at ss_cold).
+       ``supply_ripple`` on the extracted core (0.030 % at tt, 0.024 % at ss_cold in
+       the whole run of commit d660dcd).
    * - F4
      - The SW pin's 3 to 15 pF takes C_SW V_SNS from SNS every period, 0.25 % of
        reading per pF.
