@@ -74,7 +74,7 @@ Each entry is a failure met while building the readout, with its cause and the f
 | the same at a 0.3 us and a 0.5 us step limit | 13386, 12042 | 25, 23 | -0.0003 %, -0.0002 % | 0.1 uV |
 | trapezoidal integration | 22415 | 40 | -0.21 % | |
 
-  Device bypass looked free over five periods but moved the settled duty at tt by 0.004 % at 1.62 V with reltol 1e-4 and by 0.006 % with reltol 3e-5, against the 0.002 % allowed; its small drift of VCTRL a period adds up over the slow mode. Without bypass, reltol 1e-4 and chgtol 1e-15 C at trtol 2 settled the loop at tt to 0.39684185 at 1.62 V and 0.39674945 at 1.98 V, against 0.39684165 and 0.39674954 with the set before (0.00005 % and 0.00002 %). Every settled-loop run (pre-roll, searches and windows) and the start-up deck now use it. Alone with the other two corners and the ripple bench on the machine, the supply bench took 17 to 19 CPU-minutes a corner and about 10 minutes of wall time, the ripple bench at tt 12 CPU-minutes, and the start-up bench 9.5 minutes of wall time. The whole .ci/run on a clean clone at commit d660dcd then took 1059 s on the 8 cores, against 3914 s at 4f1afda.
+  Device bypass looked free over five periods but moved the settled duty at tt by 0.004 % at 1.62 V with reltol 1e-4 and by 0.006 % with reltol 3e-5, against the 0.002 % allowed; its small drift of VCTRL a period adds up over the slow mode. Without bypass, reltol 1e-4 and chgtol 1e-15 C at trtol 2 settled the loop at tt to 0.39684185 at 1.62 V and 0.39674945 at 1.98 V, against 0.39684165 and 0.39674954 with the set before (0.00005 % and 0.00002 %). Every settled-loop run (pre-roll, searches and windows) and the start-up deck now use it. Alone with the other two corners and the ripple bench on the machine, the supply bench took 17 to 19 CPU-minutes a corner and about 10 minutes of wall time, the ripple bench at tt 12 CPU-minutes, and the start-up bench 9.5 minutes of wall time. The whole .ci/run on a clean clone at commit d660dcd then took 1059 s on the 8 cores, against 3914 s at 4f1afda. In that run supply_ripple read 0.030 % at tt and 0.024 % at ss_cold, against 0.014 % and 0.037 % at 4f1afda, where its windows ran at trtol 7 and their turns carried the error above; all four phases at tt now shift the reading the same way, by -0.006 to -0.030 %. supply_change moved by less than 0.0004 % at each corner.
 - The pre-roll waited until no node outside the slow states moved by more than its quiet level between sections. The amplifier's inner nodes follow its input error and the integrator, and each pre-roll run re-centres both, so at ss_cold and at tt with 1.62 V its mirror and boost copy moved by 30 to 250 uV from run to run however long it went on, and the fine pre-roll used all eight runs. The pre-roll now waits only on the references, the taps and the bias, after at least four runs, which is eight of the mirror's time constants.
 - convert, power and ripple settle the same loop with the same stop at one corner, and each ran its own search. The first of them to start now runs it and the others read its state, keyed by the netlists, the board and the stop. At tt the three benches took 34 CPU-minutes together, of which the five ripple windows took 22.
 - The first shared search keyed each bench's netlist by its whole text, whose first comment line names the bench, so convert, power and ripple at tt each ran the search. The key now leaves out comment lines.
