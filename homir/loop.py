@@ -91,10 +91,10 @@ def cell_files(netlist=None):
 OPTIONS = ".option reltol=1e-4 chgtol=1e-15 trtol=2"
 
 
-def deck(board, initial, stop, options=OPTIONS, netlist=None):
+def deck(board, initial, stop, netlist=None):
     lines = ["* homir settled loop", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
     lines += [f'.include "{path}"' for path in cell_files(netlist)]
-    lines.append(options)
+    lines.append(OPTIONS)
     lines.append(board.sources())
     lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(initial.items())]
     lines.append(f".tran {board.step / 2:.6g} {stop:.6g} 0 {board.step:.6g}")
@@ -145,11 +145,11 @@ class Runner:
             for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
                 self.session.command(setting)
 
-    def simulate(self, initial, periods, margin, options=OPTIONS):
+    def simulate(self, initial, periods, margin):
         self.count += 1
         stop = LEAD + periods * self.period * margin + 4 * LEAD
         path = self.folder / f"run{self.count}.sp"
-        path.write_text(deck(self.board, initial, stop, options, self.netlist))
+        path.write_text(deck(self.board, initial, stop, self.netlist))
         self.session.run(path)
         time = self.session.vector("time")
         threshold = self.board.vdd / 2
