@@ -45,7 +45,7 @@ The drawn cells' own configurations each ended in SIGNOFF PASS in the same run: 
 | homir_switch | on-resistance near 0.1 V | <= 60 Ohm | 27.8 to 34.6 Ohm | 286.5 um2 | 92.2 fF |
 | homir_switch | on-resistance drift from 27 C | <= 10 Ohm | 0 to 8.8 Ohm | | |
 
-These are from the same run as the table further down. The pair's 0.55 pF of n-well from BODY to VSS lands on the amplifier's tail node. The whole IP is estimated at about 0.35 mm2: its netlist holds 0.188 mm2 of MIM plates, 0.036 mm2 of resistor bodies and 0.013 mm2 of gate area, and the drawn cells take about twice their devices' area.
+These are from the same run as the table further down (commit d660dcd), and each row is simulated on its cell's extraction (the sign-off's label: layout). The pair's 0.55 pF of n-well from BODY to VSS lands on the amplifier's tail node. The whole IP is estimated at about 0.35 mm2: its netlist holds 0.188 mm2 of MIM plates, 0.036 mm2 of resistor bodies and 0.013 mm2 of gate area, and the drawn cells take about twice their devices' area.
 
 ![Loop gain and phase margin](doc/loop_margin.png)
 
