@@ -28,7 +28,7 @@ signoff: layout
 	for config in $(DRAWN); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
-# one bench at one corner, e.g. make bench BENCH=convert CORNER=ss_cold
+# one bench at one corner, e.g. make bench BENCH=settled CORNER=ss_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 

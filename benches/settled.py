@@ -1,23 +1,19 @@
 import argparse
 import concurrent.futures
-import fcntl
-import hashlib
-import json
 import multiprocessing
 import os
 import resource
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from homir.loop import OPTIONS, Board, Runner, cell_files, environment_vdd  # noqa: E402
+from homir.loop import Board, Runner, environment_vdd  # noqa: E402
 from homir.loopgain import R_REF  # noqa: E402
 from homir.figures import relative_change, worst_shift  # noqa: E402
-from homir.settle import Settled, settle  # noqa: E402
+from homir.settle import settle  # noqa: E402
 
 SENSOR = 200e3
 WINDOW = 10  # periods of the window that the settled duty is taken over
@@ -27,6 +23,7 @@ SPREAD = 0.01  # the convert bench starts 1 % above and 1 % below
 RIPPLE_PHASES = (0.0, 0.25, 0.5, 0.75)  # of a ripple cycle
 RIPPLE_PERIODS = 2
 RIPPLE_STEP = 0.1e-6  # two points on each half cycle of the ripple
+RIPPLE_CORNERS = ("tt", "ss_cold")  # where the ripple row is judged
 
 # Stops of the search, as the update and the window's agreement in parts of the duty,
 # and the periods of each search run. Rows on the difference of two settled duties need
@@ -79,63 +76,6 @@ def report(name, result):
     print(f"{name}_window_agreement_pct = {abs(result.agreement) * 100:.6f}")
 
 
-@dataclass
-class Shared:
-    """A coarse settled loop as the benches at one corner read it."""
-
-    result: Settled
-    state: dict  # V, every node at the window's last section
-    period: float  # s, mean over the window
-    supply_current: float  # A, mean over the window
-
-
-def shared_settled(board):
-    """The coarse settled loop at 200 kOhm, searched once for all benches of one sign-off run.
-
-    convert, power and ripple at one corner settle the same loop with the same stop. The
-    first of them to start runs the search and the others wait for its state, which is
-    kept beside the benches' own folders and keyed by the netlists (without their comment
-    lines, which name the bench), the board and the stop.
-    """
-    key = hashlib.sha256()
-    for path in [os.environ["SIGNOFF_HEADER"]] + cell_files():
-        key.update(b"".join(line for line in Path(path).read_bytes().splitlines(True) if not line.startswith(b"*")))
-    key.update(repr((board, OPTIONS, COARSE_STOP, STEP, WINDOW, MAX_RUNS, QUIET[COARSE_STOP])).encode())
-    place = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve().parent.parent / "settled"
-    place.mkdir(parents=True, exist_ok=True)
-    stored = place / f"{key.hexdigest()[:16]}.json"
-
-    with open(stored.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.exists():
-            data = json.loads(stored.read_text())
-            print(f"* settled state read from {stored}, searched by the {data['bench']} bench")
-            fields = data["result"]
-            result = Settled(**{name: np.asarray(value) if name in ("state", "multipliers") else value
-                                for name, value in fields.items()})
-            return Shared(result, data["state"], data["period"], data["supply_current"])
-
-        runner, result = settled(board, "settle", stop=COARSE_STOP)
-        record = runner.log[-1]
-        shared = Shared(result, dict(record.state), float(np.mean(record.reading.lengths)), record.supply_current)
-        fields = {name: (value.tolist() if isinstance(value, np.ndarray) else value)
-                  for name, value in vars(result).items()}
-        data = {"bench": Path(os.environ.get("SIGNOFF_DIR", ".")).resolve().parent.name,
-                "result": fields, "state": shared.state, "period": shared.period,
-                "supply_current": shared.supply_current}
-        partial = stored.with_suffix(".partial")
-        partial.write_text(json.dumps(data))
-        partial.replace(stored)
-        return shared
-
-
-def convert(vdd):
-    result = shared_settled(Board(vdd, SENSOR)).result
-    report("settled", result)
-    print(f"duty = {result.duty:.8f}")
-    print(f"duty_ratio = {result.duty * R_REF / SENSOR:.8f}")
-
-
 def settling(vdd):
     """The same settled duty from starts 1 % above and 1 % below the ideal balance."""
     results = in_parallel([("above", Board(vdd, SENSOR), SPREAD), ("below", Board(vdd, SENSOR), -SPREAD)])
@@ -157,10 +97,20 @@ def window(board, name, state, period):
     return runner.simulate(state, RIPPLE_PERIODS, margin=1.05).reading.duty
 
 
-def ripple(vdd):
-    shared = shared_settled(Board(vdd, SENSOR))
-    report("settled", shared.result)
-    state, period = shared.state, shared.period
+def settled_loop(vdd, corner):
+    """The loop settled once at 200 kOhm: its duty, its supply current and, where the ripple row is judged, the ripple windows."""
+    runner, result = settled(Board(vdd, SENSOR), "settle", stop=COARSE_STOP)
+    report("settled", result)
+    record = runner.log[-1]
+    print(f"duty = {result.duty:.8f}")
+    print(f"duty_ratio = {result.duty * R_REF / SENSOR:.8f}")
+    print(f"supply_ua = {record.supply_current * 1e6:.6f}")
+    print(f"analog_uw = {record.supply_current * vdd * 1e6:.6f}")
+
+    if corner not in RIPPLE_CORNERS:
+        print(f"* no ripple windows at {corner}: the ripple row is judged at {', '.join(RIPPLE_CORNERS)} only")
+        return
+    state, period = dict(record.state), float(np.mean(record.reading.lengths))
 
     # A whole number of ripple cycles in each triangle period, near 1 MHz, so that
     # every period sees the ripple at the same phase and nothing cancels.
@@ -189,14 +139,6 @@ def ripple(vdd):
     print(f"code_shift_pct = {worst_shift(shifts):.6f}")
 
 
-def power(vdd):
-    shared = shared_settled(Board(vdd, SENSOR))
-    report("settled", shared.result)
-    current = shared.supply_current
-    print(f"supply_ua = {current * 1e6:.6f}")
-    print(f"analog_uw = {current * vdd * 1e6:.6f}")
-
-
 def sw_capacitance(vdd):
     """The settled duty with the least and the most SW capacitance of a battery-pack cable."""
     boards = {name: Board(vdd, SENSOR, sw_capacitance=farads) for name, farads in (("sw3p", 3e-12), ("sw15p", 15e-12))}
@@ -210,21 +152,17 @@ def sw_capacitance(vdd):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("convert", "settling", "supply", "ripple", "power", "sw_capacitance"))
+    parser.add_argument("bench", choices=("settled", "settling", "supply", "sw_capacitance"))
     bench = parser.parse_args().bench
     vdd = environment_vdd()
-    if bench == "convert":
-        convert(vdd)
+    if bench == "settled":
+        settled_loop(vdd, os.environ.get("SIGNOFF_CORNER", ""))
     elif bench == "settling":
         settling(vdd)
     elif bench == "supply":
         supply(environment_vdd("SIGNOFF_VDD_LO"), environment_vdd("SIGNOFF_VDD_HI"))
-    elif bench == "ripple":
-        ripple(vdd)
-    elif bench == "sw_capacitance":
-        sw_capacitance(vdd)
     else:
-        power(vdd)
+        sw_capacitance(vdd)
 
     # The searches run in processes of their own, which count once they have ended.
     cpu = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime

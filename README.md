@@ -230,7 +230,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 |---|---|
 | `make test` | the pytest cases, the drawn cells, then the whole sign-off of every configuration in `signoff/` |
 | `make layout` | draws the core cells into `build/gds` |
-| `make bench BENCH=convert CORNER=ss_cold` | one bench at one corner |
+| `make bench BENCH=settled CORNER=ss_cold` | one bench at one corner |
 | `make sim` | the whole readout from power-up at 50 kOhm, typical corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, into `doc/crossings.md` |
 | `make sw-capacitance` | the loop settled at 200 kOhm with 3 and 15 pF on SW, at tt |
