@@ -34,9 +34,13 @@ RIPPLE_CORNERS = ("tt", "ss_cold")  # where the ripple row is judged
 FINE_STOP = (5e-5, 1e-4, 10)
 COARSE_STOP = (1e-3, 2e-3, 5)
 
+# The supply row holds the change between two settled duties to 0.3 %, so each search
+# may leave 0.02 %, which five-period runs resolve.
+SUPPLY_STOP = (2e-4, 4e-4, 5)
+
 # Largest change of a reference, tap or bias node between pre-roll sections, against each
 # stop. A 0.1 % stop is 0.4 mV of VCTRL, so those nodes need not rest to 20 uV for it.
-QUIET = {FINE_STOP: 20e-6, COARSE_STOP: 200e-6}
+QUIET = {FINE_STOP: 20e-6, SUPPLY_STOP: 50e-6, COARSE_STOP: 200e-6}
 
 
 def folder(name):
@@ -51,21 +55,21 @@ def settled(board, name, offset=0.0, stop=FINE_STOP):
     runner.start(duty, scale=1 + offset, quiet=QUIET[stop])
     duty_tol, window_tol, periods = stop
     result = settle(runner, runner.slow(runner.anchor), STEP, periods, window_periods=WINDOW, max_runs=MAX_RUNS,
-                    duty_tol=duty_tol, window_tol=window_tol)
+                    duty_tol=duty_tol, window_tol=window_tol, batch=runner.batch)
     print(f"* {name}: {result.runs} search runs, last update {result.change * 100:.5f} % of reading, "
           f"window agreement {result.agreement * 100:.5f} %, multipliers {np.round(result.multipliers, 4).tolist()}")
     return runner, result
 
 
-def settled_duty(board, name, offset=0.0):
-    return settled(board, name, offset)[1]
+def settled_duty(board, name, offset=0.0, stop=FINE_STOP):
+    return settled(board, name, offset, stop)[1]
 
 
-def in_parallel(cases):
+def in_parallel(cases, stop=FINE_STOP):
     """Two searches at once, each in a process of its own with one ngspice thread."""
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(cases), mp_context=context) as pool:
-        futures = {name: pool.submit(settled_duty, board, name, offset) for name, board, offset in cases}
+        futures = {name: pool.submit(settled_duty, board, name, offset, stop) for name, board, offset in cases}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -85,7 +89,7 @@ def settling(vdd):
 
 
 def supply(low, high):
-    results = in_parallel([("low", Board(low, SENSOR), 0.0), ("high", Board(high, SENSOR), 0.0)])
+    results = in_parallel([("low", Board(low, SENSOR), 0.0), ("high", Board(high, SENSOR), 0.0)], SUPPLY_STOP)
     for name, result in results.items():
         report(name, result)
     print(f"code_change_pct = {relative_change(results['low'].duty, results['high'].duty) * 100:.6f}")

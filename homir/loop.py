@@ -1,3 +1,5 @@
+import concurrent.futures
+import multiprocessing
 import os
 import re
 from dataclasses import dataclass, field
@@ -141,30 +143,44 @@ class Runner:
         self.netlist = str(self.folder / "cells_merged.spice")
         merge_file(os.environ["SIGNOFF_NETLIST"], self.netlist, os.environ["SIGNOFF_HEADER"])
         if self.session is None:
-            self.session = Session(self.folder / "ngspice.log")
-            for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
-                self.session.command(setting)
+            self.session = open_session(self.folder / "ngspice.log")
 
     def simulate(self, initial, periods, margin):
         self.count += 1
-        stop = LEAD + periods * self.period * margin + 4 * LEAD
-        path = self.folder / f"run{self.count}.sp"
-        path.write_text(deck(self.board, initial, stop, self.netlist))
-        self.session.run(path)
-        time = self.session.vector("time")
-        threshold = self.board.vdd / 2
-        reading = pwm.duty(time, self.session.vector("xdut.ph"), self.session.vector("tri"), threshold, periods,
-                           straddle=self.straddle)
-        self.period = float(np.mean(reading.lengths))
-        section = reading.starts[-1] - LEAD
-        state = {name: float(np.interp(section, time, self.session.vector(name)))
-                 for name in self.session.names() if "#" not in name and name != "time"}
-        window = (time >= reading.starts[0]) & (time <= reading.starts[-1])
-        current = -np.trapezoid(self.session.vector("vsup#branch")[window], time[window]) / (reading.starts[-1] - reading.starts[0])
-        triangle = self.session.vector("xdut.triv")[window]
-        record = Record(reading, state, float(current), (float(triangle.min()), float(triangle.max())))
+        record = run_deck(self.session, self.board, self.folder / f"run{self.count}.sp", self.netlist, initial,
+                          periods, margin, self.period, self.straddle)
+        return self._keep(record)
+
+    def _keep(self, record):
+        self.period = float(np.mean(record.reading.lengths))
         self.log.append(record)
         return record
+
+    def batch(self, targets, periods):
+        """The runs from several targets side by side, each but the first in a process of its own.
+
+        Every run starts from the sections recorded before the batch, so the result is the
+        same as running them one after the other from that log.
+        """
+        initials = [self.shifted(np.asarray(target, dtype=float)) for target in targets]
+        first = self.count + 1
+        self.count += len(targets)
+        jobs = [(self.board, self.folder / f"run{first + index}.sp", self.netlist, initial, periods, 1.15,
+                 self.period, self.straddle) for index, initial in enumerate(initials)]
+        context = multiprocessing.get_context("spawn")
+        with concurrent.futures.ProcessPoolExecutor(max_workers=len(jobs) - 1, mp_context=context) as pool:
+            futures = [pool.submit(run_in_process, *job) for job in jobs[1:]]
+            records = [run_deck(self.session, *jobs[0])] + [future.result() for future in futures]
+
+        answers = []
+        for index, (target, record) in enumerate(zip(targets, records)):
+            self._keep(record)
+            end = self.slow(record.state)
+            print(f"* {self.folder.name} run {first + index}: SNS {target[0]:.6f} -> {end[0]:.6f} V, "
+                  f"VCTRL {target[1]:.6f} -> {end[1]:.6f} V, duty {record.reading.duty:.7f} over {periods} periods",
+                  flush=True)
+            answers.append((end, record.reading.duty))
+        return answers
 
     def start(self, duty, scale=1.0, periods=4, centring=(4, 8), quiet=20e-6):
         """Pre-roll from an operating point with the triangle held under its bottom threshold.
@@ -233,6 +249,40 @@ class Runner:
         print(f"* {self.folder.name} run {self.count}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> {end[1]:.6f} V, "
               f"duty {record.reading.duty:.7f} over {periods} periods", flush=True)
         return end, record.reading.duty
+
+
+def open_session(log):
+    session = Session(log)
+    for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+        session.command(setting)
+    return session
+
+
+def run_deck(session, board, path, netlist, initial, periods, margin, period, straddle):
+    """One run from a full set of node voltages: its duty over whole periods and its state at the last section."""
+    stop = LEAD + periods * period * margin + 4 * LEAD
+    path.write_text(deck(board, initial, stop, netlist))
+    session.run(path)
+    time = session.vector("time")
+    reading = pwm.duty(time, session.vector("xdut.ph"), session.vector("tri"), board.vdd / 2, periods,
+                       straddle=straddle)
+    section = reading.starts[-1] - LEAD
+    state = {name: float(np.interp(section, time, session.vector(name)))
+             for name in session.names() if "#" not in name and name != "time"}
+    window = (time >= reading.starts[0]) & (time <= reading.starts[-1])
+    current = -np.trapezoid(session.vector("vsup#branch")[window], time[window]) / (reading.starts[-1] - reading.starts[0])
+    triangle = session.vector("xdut.triv")[window]
+    return Record(reading, state, float(current), (float(triangle.min()), float(triangle.max())))
+
+
+_SESSIONS = {}
+
+
+def run_in_process(board, path, *arguments):
+    """run_deck in a worker process, with one ngspice session kept for the process's life."""
+    if "session" not in _SESSIONS:
+        _SESSIONS["session"] = open_session(Path(path).parent / f"ngspice_{os.getpid()}.log")
+    return run_deck(_SESSIONS["session"], board, Path(path), *arguments)
 
 
 def simple_slope(state):

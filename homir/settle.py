@@ -18,7 +18,7 @@ class Settled:
     multipliers: np.ndarray  # |eigenvalues| of the map's estimated Jacobian, ascending
 
 
-def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e-5, window_tol=1e-4):
+def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e-5, window_tol=1e-4, batch=None):
     """x* = P(x*), found by Newton on G(x) = P(x) - x with Broyden updates.
 
     run(state, periods) returns the state at the last top turn and the duty over
@@ -27,6 +27,8 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
     settled state must then agree with the predicted duty within window_tol, and
     where it is as long as a search run, its own drift must call for an update
     below window_tol through the finite-difference Jacobian, or the search goes on.
+    batch(states, periods), where given, runs the finite-difference runs side by side
+    and returns their (state, duty) pairs in order.
     """
     start = np.asarray(start, dtype=float)
     if start.ndim != 1 or not np.all(np.isfinite(start)):
@@ -39,7 +41,9 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
         raise ValueError(f"max_runs {max_runs} leaves no room for the {size + 1} finite-difference runs")
 
     def shoot(state, count):
-        end, duty = run(state.copy(), count)
+        return checked(state, *run(state.copy(), count))
+
+    def checked(state, end, duty):
         try:
             end, duty = np.asarray(end, dtype=float), float(duty)
         except (TypeError, ValueError) as error:
@@ -50,15 +54,21 @@ def settle(run, start, step, periods, window_periods=10, max_runs=8, duty_tol=5e
 
     # FINITE-DIFFERENCE JACOBIAN
     x = start
-    end, d = shoot(x, periods)
+    probes = [x] + [x + step[i] * np.eye(size)[i] for i in range(size)]
+    if batch is None:
+        results = [shoot(probe, periods) for probe in probes]
+    else:
+        answers = list(batch([probe.copy() for probe in probes], periods))
+        if len(answers) != len(probes):
+            raise SettleError(f"batch returned {len(answers)} runs for {len(probes)} states")
+        results = [checked(probe, *answer) for probe, answer in zip(probes, answers)]
+    end, d = results[0]
     g = end - x
     jacobian = np.empty((size, size))
     gradient = np.empty(size)
     for i in range(size):
-        probe = x.copy()
-        probe[i] += step[i]
-        probe_end, probe_duty = shoot(probe, periods)
-        jacobian[:, i] = (probe_end - probe - g) / step[i]
+        probe_end, probe_duty = results[i + 1]
+        jacobian[:, i] = (probe_end - probes[i + 1] - g) / step[i]
         gradient[i] = (probe_duty - d) / step[i]
     runs = size + 1
 

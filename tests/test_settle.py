@@ -91,6 +91,38 @@ def test_bent_loop_settles_through_broyden_updates():
     assert len(loop.calls) == result.runs + 1
 
 
+# FINITE-DIFFERENCE RUNS SIDE BY SIDE
+
+def test_batch_gives_the_same_search_as_runs_one_by_one():
+    alone = settle(Loop(bend=0.2), FIXED + [0.05, -0.03], STEP, 10)
+
+    loop = Loop(bend=0.2)
+    batches = []
+
+    def batch(states, periods):
+        batches.append([state.copy() for state in states])
+        return [loop(state, periods) for state in reversed(states)][::-1]
+
+    together = settle(loop, FIXED + [0.05, -0.03], STEP, 10, batch=batch)
+
+    assert len(batches) == 1
+    assert batches[0][0] == pytest.approx(FIXED + [0.05, -0.03])
+    assert batches[0][2] - batches[0][0] == pytest.approx([0.0, STEP[1]])
+    assert together.state == pytest.approx(alone.state, abs=1e-12)
+    assert together.runs == alone.runs
+
+
+@pytest.mark.parametrize("answers", [lambda runs: runs[:2], lambda runs: [(runs[0][0], float("nan"))] + runs[1:]])
+def test_batch_that_loses_or_garbles_a_run_fails(answers):
+    loop = Loop()
+
+    def batch(states, periods):
+        return answers([loop(state, periods) for state in states])
+
+    with pytest.raises(SettleError):
+        settle(loop, FIXED + [0.05, -0.03], STEP, 10, batch=batch)
+
+
 # ZERO DRIFT IN ONE STATE (R4)
 
 @pytest.mark.parametrize("state, offset", [
