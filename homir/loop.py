@@ -2,6 +2,7 @@ import concurrent.futures
 import multiprocessing
 import os
 import re
+import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -112,6 +113,9 @@ class Record:
     state: dict
     supply_current: float  # A, mean over the periods
     levels: tuple  # V, the triangle's lowest and highest points over the periods
+    points: int = 0  # time points of the run
+    cpu_seconds: float = 0.0  # of the simulation alone
+    span: float = 0.0  # s, simulated
 
 
 @dataclass
@@ -177,8 +181,8 @@ class Runner:
             self._keep(record)
             end = self.slow(record.state)
             print(f"* {self.folder.name} run {first + index}: SNS {target[0]:.6f} -> {end[0]:.6f} V, "
-                  f"VCTRL {target[1]:.6f} -> {end[1]:.6f} V, duty {record.reading.duty:.7f} over {periods} periods",
-                  flush=True)
+                  f"VCTRL {target[1]:.6f} -> {end[1]:.6f} V, duty {record.reading.duty:.7f} over {periods} periods"
+                  f"{cost(record)}", flush=True)
             answers.append((end, record.reading.duty))
         return answers
 
@@ -247,8 +251,14 @@ class Runner:
         record = self.simulate(self.shifted(target), periods, margin=1.15)
         end = self.slow(record.state)
         print(f"* {self.folder.name} run {self.count}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> {end[1]:.6f} V, "
-              f"duty {record.reading.duty:.7f} over {periods} periods", flush=True)
+              f"duty {record.reading.duty:.7f} over {periods} periods{cost(record)}", flush=True)
         return end, record.reading.duty
+
+
+def cost(record):
+    """A run's time points and CPU seconds for each period it simulated."""
+    periods = record.span / np.mean(record.reading.lengths)
+    return f", {record.points / periods:.0f} points and {record.cpu_seconds / periods:.2f} CPU-s a period"
 
 
 def open_session(log):
@@ -262,7 +272,9 @@ def run_deck(session, board, path, netlist, initial, periods, margin, period, st
     """One run from a full set of node voltages: its duty over whole periods and its state at the last section."""
     stop = LEAD + periods * period * margin + 4 * LEAD
     path.write_text(deck(board, initial, stop, netlist))
+    before = resource.getrusage(resource.RUSAGE_SELF)
     session.run(path)
+    after = resource.getrusage(resource.RUSAGE_SELF)
     time = session.vector("time")
     reading = pwm.duty(time, session.vector("xdut.ph"), session.vector("tri"), board.vdd / 2, periods,
                        straddle=straddle)
@@ -272,7 +284,9 @@ def run_deck(session, board, path, netlist, initial, periods, margin, period, st
     window = (time >= reading.starts[0]) & (time <= reading.starts[-1])
     current = -np.trapezoid(session.vector("vsup#branch")[window], time[window]) / (reading.starts[-1] - reading.starts[0])
     triangle = session.vector("xdut.triv")[window]
-    return Record(reading, state, float(current), (float(triangle.min()), float(triangle.max())))
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return Record(reading, state, float(current), (float(triangle.min()), float(triangle.max())), time.size, cpu,
+                  float(time[-1]))
 
 
 _SESSIONS = {}
