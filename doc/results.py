@@ -29,9 +29,31 @@ def limit(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def table(values, config, pending):
+def drawn_cells(config):
+    """The cells that the configuration simulates from their layout."""
+    return {cell["name"] for cell in tomllib.loads(config.read_text()).get("cell", []) if "layout" in cell}
+
+
+def netlist(entry, row, drawn, runs):
+    """The sign-off's label, or "extracted core" where a bench with undrawn cells ran every drawn cell extracted.
+
+    The sign-off calls any bench with an undrawn cell "schematic". Its run folder's
+    cells.spice names each cell that it took from the extraction.
+    """
+    label = entry["netlist"]
+    if label != "schematic" or runs is None:
+        return label
+    cells = runs / row["figure"].split(".")[0] / entry["where"].split()[0] / "cells.spice"
+    if not cells.exists():
+        return label
+    text = cells.read_text(errors="replace")
+    return "extracted core" if all(f"* {name}, extracted by Magic" in text for name in drawn) else label
+
+
+def table(values, config, pending, runs=None):
     """Markdown rows: each limit, its worst value at each corner, the netlist and the status."""
     specs = rows(config)
+    drawn = drawn_cells(config)
     measured = {}
     for entry in values:
         corner = entry["where"].split()[0]
@@ -52,7 +74,8 @@ def table(values, config, pending):
             status = "met" if _margin(row, value) >= 0 else "missed"
             if row.get("stretch"):
                 status += " (stretch)"
-            lines.append(f"| {name} | {limit(row)} | {corner} | {value:.4g} {row.get('unit', '')} | {entry['netlist']} | {status} |")
+            lines.append(f"| {name} | {limit(row)} | {corner} | {value:.4g} {row.get('unit', '')} | "
+                         f"{netlist(entry, row, drawn, runs)} | {status} |")
     return "\n".join(lines)
 
 
@@ -114,7 +137,7 @@ def main():
         values = list(csv.DictReader(stream))
     if not values:
         raise SystemExit(f"{arguments.values} holds no values")
-    body = table(values, arguments.config, pending_reasons(ROOT / "signoff/pending"))
+    body = table(values, arguments.config, pending_reasons(ROOT / "signoff/pending"), arguments.timing)
     text = arguments.readme.read_text()
     if START not in text or END not in text:
         raise SystemExit(f"{arguments.readme} has no results markers")
