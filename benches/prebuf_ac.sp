@@ -29,7 +29,7 @@ CL sns 0 10n
 RSEN sns sw {rsen}
 CSW sw 0 {csw}
 
-* GATE AND CHOP PHASES
+* GATE PHASES
 * static levels through 10 kOhm, as the driver would hold them
 VPH ph_src 0 0
 RPH ph_src ph 10k
@@ -39,8 +39,6 @@ VPRE pre_src 0 {closed*vdd}
 RPRE pre_src pre 10k
 VPREB preb_src 0 {(1-closed)*vdd}
 RPREB preb_src preb 10k
-VTRI tri_src 0 {vdd}
-RTRI tri_src tri 10k
 
 * LOOP BREAK
 LBRK vpre fb 1g
@@ -49,13 +47,14 @@ VAC inject 0 dc 0 ac 1
 
 * DUT
 XSW sw ph phb pre preb vpre vdd 0 homir_switch
-XBUF sns vpre fb pre tri nbias vdd 0 homir_prebuf
+XBUF sns vpre fb pre nbias vdd 0 homir_prebuf
 
 * BOOST
-* The boost lasts about half a microsecond after each event, which no operating point
-* holds, so for the boosted cases the bench pulls its control node high through 100 Ohm.
-VBOOST boost_src 0 {vdd}
-RBOOST boost_src xbuf.boost {ternary_fcn(boosted > 0.5, 100, 1e12)}
+* The boost follows PRE, and outlasts it by about 0.1 us after the gate opens. The
+* bench holds the boost's timing node through 100 Ohm, so that every case of gate and
+* boost has an operating point.
+VBOOST boost_src 0 {boosted*vdd}
+RBOOST boost_src xbuf.hold 100
 
 .control
 set num_threads=1

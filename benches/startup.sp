@@ -4,6 +4,7 @@
 .include spice/homir_vafilter.spice
 .include spice/homir_switch.spice
 .include spice/homir_driver.spice
+.include spice/homir_prebuf.spice
 .include spice/homir_pair.spice
 .include spice/homir_comp.spice
 .include spice/homir_divider.spice
