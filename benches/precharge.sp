@@ -114,6 +114,17 @@ foreach r 50k 400k
     meas tran sw_close find v(sw) at=$&close_at
     let ramp_charge = $c*(sw_close - sns_open)
 
+    * the boosted buffer's offset just before the gate opens, at 50 kOhm and 15 pF
+    if $r = 50k
+      if $c = 15p
+        let before_open = gate_open_at - 20n
+        meas tran sns_before find v(sns) at=$&before_open
+        meas tran vpre_before find v(vpre) at=$&before_open
+        let buffer_offset_mv = (vpre_before - sns_before)*1e3
+        set buffer_offset = $&buffer_offset_mv
+      end
+    end
+
     * SW against SNS just after the gate has opened, its injection included
     let settled_at = gate_open_at + 10n
     meas tran sns_settled find v(sns) at=$&settled_at
@@ -184,12 +195,13 @@ let buffer_supply_ua = $supply
 let ramp_lag_uv = $lag_worst
 let cell_off_na = $off_worst
 let sw_offset_mv = $offset_worst
+let buffer_offset_mv = $buffer_offset
 let gate_gap_min_ns = $gap_min
 let gate_gap_max_ns = $gap_max
 let pulse_min_us = $pulse_min
 let pulse_max_us = $pulse_max
 let period_points = $points_worst
-print pct_per_pf residual_pct_per_pf buffer_supply_ua ramp_lag_uv cell_off_na sw_offset_mv
+print pct_per_pf residual_pct_per_pf buffer_supply_ua ramp_lag_uv cell_off_na sw_offset_mv buffer_offset_mv
 print gate_gap_min_ns gate_gap_max_ns pulse_min_us pulse_max_us period_points
 .endc
 .end

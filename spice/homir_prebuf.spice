@@ -18,8 +18,9 @@ XCL nbias_local VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * TAIL
 * One nfet unit (w=0.42 l=2, about 85 nA) makes every sink, and one pfet unit
 * (w=0.42 l=0.35, about 42 nA) every load and output device, each group in fingers of
-* its unit. The boost adds 96 units to each unit of the tail, the mirror and the
-* output stage, so that every density, and with it x, is the same boosted or not.
+* its unit. The boost adds 96 units to each unit of the tail and the mirror, and the
+* output stage keeps two pfet units to each nfet unit boosted or not, so that every
+* density, and with it x, is the same in both states.
 XT0 tail nbias_local VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTB tail_boost nbias_local VSS VSS sky130_fd_pr__nfet_01v8 w=40.32 l=2 nf=96 ad=5.846 as=5.968 pd=48 ps=49
 * switched at the drain, so that its channel charge goes to the tail, a common node
@@ -37,8 +38,8 @@ XGMP mirror_boost boost_b d1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 
 XGMU mirror_boost boost_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT STAGE
-* eight pfet units at rest, 768 more while boosted
-XM5 VPRE x VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 nf=8 ad=0.4872 as=0.609 pd=4 ps=5
+* four pfet units at rest, 768 more while boosted
+XM5 VPRE x VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 nf=4 ad=0.2436 as=0.3654 pd=2 ps=3
 XM5B VPRE out_boost VDD VDD sky130_fd_pr__pfet_01v8 w=322.56 l=0.35 nf=768 ad=46.77 as=46.89 pd=384 ps=385
 * The boost pfets are switched at their gates, so that nothing swings against x at the
 * boost end. Their gates join x through a gate wide enough to keep its pole far above
@@ -47,15 +48,16 @@ XM5B VPRE out_boost VDD VDD sky130_fd_pr__pfet_01v8 w=322.56 l=0.35 nf=768 ad=46
 XGON out_boost boost x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGOP out_boost boost_b x VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGOU out_boost boost_d VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* four nfet units at rest, 384 more while boosted
-XM6 VPRE nbias_local VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=4 ad=0.2436 as=0.3654 pd=2 ps=3
+* two nfet units at rest, 384 more while boosted
+XM6 VPRE nbias_local VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=2 ad=0.1218 as=0.2436 pd=1 ps=2
 XM6B sink_boost nbias_local VSS VSS sky130_fd_pr__nfet_01v8 w=161.28 l=2 nf=384 ad=23.39 as=23.51 pd=192 ps=193
 XM6S VPRE boost_d sink_boost VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MILLER CAPACITOR
 * It also kicks x down as the gate connects SW, so the output pfets source the charge
-* for SW at once.
-XCC x VPRE sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* for SW at once. Going from 45 to 62 um a side raised the boosted phase margin with
+* the gate closed from 47 to 62 degrees and cut the residual at ss_cold by a third.
+XCC x VPRE sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 
 * BOOST
 * The boost follows PRE up within a few gate delays and outlasts it by about 0.1 us,
