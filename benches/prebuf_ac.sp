@@ -5,7 +5,7 @@ homir_prebuf loop gain with the loop broken at FB
 
 * PARAMETERS
 * The loop is opened at the buffer's sense input FB, a gate input, so the break loads
-* nothing. The gate is closed, as through the off-time, or open, as through the on-time.
+* nothing. The gate is closed, as during the pulse, or open, as for the rest of the period.
 .param vdd=1.8
 .param rsen=50k csw=3p
 .param boosted=0 closed=1
