@@ -112,6 +112,15 @@ Each entry is a failure met while building the readout, with its cause and the f
 - A multi-finger device whose w/nf rounds above the unit (w=8.4 nf=20) finds no model bin. Finger counts that make w/nf exact (16, 32, 48, 64 or 96 times 0.42) work.
 - In the precharge bench the third buffer costs 30 to 36 CPU-seconds a corner (the second 33 to 38) and about 1000 to 1080 time points per period (the second 1010 to 1070). The 0.5 us step limit forces 400 of them.
 - The older notes above on the local 100 nA diode and on x sitting 26 to 49 mV lower describe the second buffer.
+- The held gate's buffer lagged the SNS ramp by 444 to 653 uV over the corners, and that lag drives the thermistor for the whole off-time, about 0.1 % of reading of drift after trim at 50 kOhm. The gate now closes only while SW rises: the driver's PRE rises a gate delay after PHB (0.4 to 0.8 ns over the corners) and falls about 1 us later, timed by 1.8 MOhm of poly into 1 pF of MIM, so that the pulse spreads only with the passives (0.81 to 1.28 us). The buffer lost its chopper and boosts from PRE's rise until about 0.1 us after it falls, so the gate opens while the buffer is still boosted. The predriver cell is gone.
+- With the short gate, a bench's charge through the thermistor holds the ramp term (1 - D) C_SW / C_L beside the buffer's residual, so the whole change per pF reads about 0.0095 % at every corner whatever the buffer does. The precharge bench now subtracts C_SW times SW's rise from the gate's opening to the switch's closing and reports the rest as the residual: 0.0006 % per pF at tt and ff_hot, 0.0010 % at ss_cold.
+- In the precharge deck, `let half = vdd/2` picked up a vector that was not the parameter, and every measure on it failed. The parameter is now called supply.
+- Readings kept in ngspice variables hold six digits, which quantised the residual to 0.00017 % steps. The bench keeps its readings in ppm of T/R_ref.
+- With the gate-phase fault PRE never crosses mid-supply, so measures on its edges failed and voided the run. The bench now reads the gate's edges from the samples, so a gate that never closes still gives every figure.
+- Without its chopper the buffer drew 0.93 uA at ss_cold, 0.98 uA in one mismatch sample. The resting output stage only holds VPRE while the gate is open, so it was halved to 0.71 uA.
+- With the 45 um Miller capacitor the boosted buffer had 47 degrees of margin with the gate closed at tt. A 62 um capacitor gives 62 degrees, and its larger kick into x also cut the residual at ss_cold from 0.0014 to 0.0010 % per pF.
+- The bench's running minimums of the gate gap and the pulse started at 1, below a pulse of 1.28 us in the bench's units, so a longer pulse never showed. They now start at 1000.
+- A copy of a sign-off deck run by hand stopped with a fatal BSIM error (Drout negative). Such runs need the sign-off's .spiceinit beside them.
 
 ## Block benches
 
