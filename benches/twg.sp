@@ -33,6 +33,17 @@ XDIV vhi vlo vdd_div 0 homir_divider
 XTWG vhi vlo triv tri nbias pbias vdd_twg 0 homir_twg
 CTRI tri 0 20f
 
+* DIVIDER AT ITS FINAL LEVEL
+* A copy on a steady supply, whose levels come from the operating point at t = 0, gives the
+* taps' final level. A long run would cost ten times the CPU at ss_cold, where the taps
+* relax over about 7 ms. A failed operating point would leave the copy relaxing, so its drift
+* over the run is checked below.
+VFIN fin_src 0 {vdd}
+RFIN fin_src vdd_fin 1
+XFIN vhi_fin vlo_fin vdd_fin 0 homir_divider
+CHFIN vhi_fin 0 20f
+CLFIN vlo_fin 0 20f
+
 * PWM COMPARATOR LOAD
 VCTRL ctrl_src 0 {vdd/2}
 RCTRL ctrl_src ctrl 1meg
@@ -41,7 +52,7 @@ CPWM pwm 0 20f
 
 .control
 set num_threads=1
-save v(triv) v(tri) v(vhi) v(vlo) i(vstwg) i(vsdiv)
+save v(triv) v(tri) v(vhi) v(vlo) v(vhi_fin) v(vlo_fin) i(vstwg) i(vsdiv)
 tran 0.1u $&tstop 0 0.2u
 rusage time
 
@@ -78,6 +89,22 @@ meas tran i_twg avg i(vstwg) from=$&t_prev to=$&t_last
 meas tran i_div avg i(vsdiv) from=$&t_prev to=$&t_last
 let twg_ua = i_twg*1e6
 let div_ua = i_div*1e6
+* TAP ERRORS
+* Over the last whole period before 2 ms, against the copy. A copy that moved by more than
+* 20 uV was not at its operating point, and the figure is then made to fail.
+let fin_end = length(time) - 1
+let hi_drift = abs(v(vhi_fin)[fin_end] - v(vhi_fin)[0])
+let lo_drift = abs(v(vlo_fin)[fin_end] - v(vlo_fin)[0])
+let fin_drift_mv = max(hi_drift, lo_drift)*1e3
+let vhi_error_mv = abs(v_hi - v(vhi_fin)[0])*1e3
+let vlo_error_mv = abs(v_lo - v(vlo_fin)[0])*1e3
+let tap_error_mv = max(vhi_error_mv, vlo_error_mv)
+if fin_drift_mv > 0.02
+  echo "final-level copy drifted: no operating point"
+  let tap_error_mv = 1e3
+end
+print fin_drift_mv vhi_error_mv vlo_error_mv tap_error_mv
+
 print f_tri_hz v_top v_bottom v_hi v_lo up_down_mismatch_pct twg_ua div_ua
 .endc
 .end

@@ -1,26 +1,22 @@
 * homir_divider
 .subckt homir_divider VHI VLO VDD VSS
 
-* RESISTOR LADDER
-* Four equal sections of three 1000 um segments, about 2.7 MOhm each and 165 nA at 1.8 V.
-* The taps then sit at exact quarters of VDD at every corner and settle within about
-* 25 us, where diodes carried 0.1 nA at ss_cold and settled over milliseconds.
-XR1_1 VDD r1__1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR1_2 r1__1 r1__2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR1_3 r1__2 tap_hi VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR2_1 tap_hi r2__1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR2_2 r2__1 r2__2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR2_3 r2__2 tap_mid VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR3_1 tap_mid r3__1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR3_2 r3__1 r3__2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR3_3 r3__2 tap_lo VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR4_1 tap_lo r4__1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR4_2 r4__1 r4__2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR4_3 r4__2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+* DIODE CHAIN
+* lvt, since a pfet_01v8 is off at a quarter of VDD. Each sits in its own well with the body
+* on its source, so the four drops are equal.
+* Long, for about 26 nA at tt (within the generator's share of the supply) and 0.41 uA at
+* ff_hot. At ss_cold the chain then carries 0.05 nA and relaxes over about 10 ms, so the
+* taps are started at their level by the capacitive split and its compensation below.
+* Without the compensation the split left VHI 15 mV low at ss_cold, and a chain that
+* recovered that within 2 ms would draw about 2.5 uA at ff_hot.
+XD1 tap_hi tap_hi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2 tap_mid tap_mid tap_hi tap_hi sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3 tap_lo tap_lo tap_mid tap_mid sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD4 VSS VSS tap_lo tap_lo sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RIPPLE SPLITTERS
-* About 9 pF across each section, so that supply ripple and the comparators' kickback split
-* in the ladder's own quarters
+* About 9 pF across each diode, so that supply ripple splits in quarters at ss_cold, where
+* the diodes carry under 1 nA
 XCD1_1 VDD tap_hi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD1_2 VDD tap_hi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD1_3 VDD tap_hi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -41,6 +37,15 @@ XCD4_2 tap_lo VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD4_3 tap_lo VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD4_4 tap_lo VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD4_5 tap_lo VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* SPLIT COMPENSATION
+* The wire loads and the near ends of the first poly segments (37 fF each to the substrate)
+* load the taps to VSS. Each tap gets a cap to VDD that returns that charge at power-up and
+* at 1 MHz alike: three times the 57 fF on tap_hi, the 20 fF on tap_mid and a third of the
+* 57 fF on tap_lo.
+XCK1 VDD tap_hi sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+XCK2 VDD tap_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCK3 VDD tap_lo sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * VHI FILTER
 * two sections of 3 MOhm and 1.8 pF to VSS
@@ -65,6 +70,10 @@ XRHB2_1 hi_bal hi_bal_end VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XCHB2_1 hi_bal_end VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCHB2_2 hi_bal_end VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCHB2_3 hi_bal_end VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The rest of the poly behind tap_hi and a 20 fF load on VHI (285 fF to VSS) take their
+* charge back from these, which sit as deep in the network as that poly does.
+XCHK1 hi_bal VDD sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCHK2 hi_bal_end VDD sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * VLO FILTER
 * two sections of 1 MOhm and 5.5 pF to VSS
@@ -87,8 +96,11 @@ XRLB2_1 lo_bal rlb2__1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRLB2_2 rlb2__1 rlb2__2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRLB2_3 rlb2__2 lo_bal_end VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XCLB2_1 lo_bal_end VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* a third of the 285 fF of poly and load behind tap_lo
+XCLK1 lo_bal VDD sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75
 
 * wire load
+* the wells of XD2 to XD4 are counted here
 CW1 tap_hi VSS 20f
 CW2 tap_mid VSS 20f
 CW3 tap_lo VSS 20f
