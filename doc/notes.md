@@ -12,6 +12,11 @@ Each entry is a failure met while building the readout, with its cause and the f
 
 - The threshold comparators' outputs cross the latch's threshold slowly (hundreds of ns near a turn), and the latch sat metastable long enough to jitter the period by 0.2 us and now and then to put a runt on TRI, which the pulse-width extractor then read as an extra top turn. Inverting Schmitt triggers now sit between each comparator and the latch, and one more at the driver's input. The extractor rejects a period shorter than half the median as a runt.
 - With ngspice's trapezoidal integration and a 0.2 us step limit, the latch still rang numerically at some turns at 1.62 V, giving runts on TRI in the generator's own bench and turn times that moved by one step between nearly equal runs. Gear integration, set for every run, removed both, where a 0.05 us step limit did too at four times the CPU time.
+- The poly ladder that had replaced the diode divider is not the divider that the specification names, so the diodes came back (four pfet_01v8_lvt, each in its own well, 9 pF across each). Restored as they were (w=2 l=4), they left VHI 11.4 mV low 2 ms after power-up at ss_cold, the mid tap 9 mV and VLO 5.8 mV, relaxing over about 7 ms. The 37 fF to substrate of each filter and balance poly segment and the wire loads take charge from the taps at power-up, which the balance copies do not return. Small MIM capacitors to VDD now return it.
+- Put all at the taps (1.03 pF, 20 fF and 114 fF), that compensation started the taps within 0.2 mV but raised the ss_cold ripple shift to 0.298 mV, because at 1 MHz the filter resistors hide most of their own poly. Only the loads at the taps are compensated there, the deeper poly on the balance nodes, and the shift is 0.017 mV.
+- With the split doing the settling, l=6 in place of l=4 halves the chain's current (26 nA at tt, 0.41 uA at ff_hot) and leaves 0.86 mV at ss_cold 2 ms after power-up. A chain that recovered a 15 mV error by itself within 2 ms would draw about 2.5 uA at ff_hot.
+- A corner header prepended to a deck by hand lost to the deck's own `.param vdd=1.8`, so an ss_cold comparison ran at 1.8 V. The sign-off drops a deck's own copies, so decks built by hand must do the same.
+- The twg bench's tap error of about 0.001 mV at tt and ff_hot was refused by the sign-off as a figure that seems to lack its unit's prefix, so the bench lists it in as_printed.
 
 ## Error amplifier
 
