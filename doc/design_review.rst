@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the
 specification and the plan and worked concrete cases through it by hand. A second
 reading of the plan later added three cases (S1 to S3). The first circuit was then
 read and run at its benches, and the SW precharge that it brought to the plan was
-read again (F1 to F5, P1 to P5). Each row gives the failing
+read again (F1 to F5, P1 to P5). The corners-and-core work was read as netlists,
+benches, configuration and pending list, and its CI was run on a clean clone (G1 to G8),
+and the fixes to the plan were read once more (Q1 to Q4). Each row gives the failing
 case, its severity, the fix and the test or run that covers it. Where the part that
 covers a case is not built yet, the row says so and the case is listed in
 ``signoff/pending``.
@@ -64,16 +66,15 @@ covers a case is not built yet, the row says so and the case is listed in
      - At ss_cold the diode divider carries 10^4 less current than at tt, so the
        ripple splits by parasitic capacitance and the mean thresholds move 4 to 10 mV.
      - breaks a row
-     - A capacitor across each diode, sized at ss_cold. The diodes were later replaced
-       by a poly ladder of four 2.7 MOhm sections with the same capacitors, whose taps
-       sit at exact quarters of VDD and settle within about 25 us at every corner.
+     - A capacitor across each diode, sized at ss_cold. The diodes were for a time
+       replaced by a poly ladder, which the specification does not allow (G1).
      - The divider's ripple bench at ss_cold (mean tap shift at most 0.3 mV) and the
        row ``oscillator_startup``.
    * - R7
      - Both trim readings are quantized too, so at 50 kOhm the error can reach 0.20 %,
        and the bound is 62 Ohm at 6.2 kHz.
      - breaks a row
-     - The bound |e_R| + |(1 - x) e_50 + x e_400| at the actual f_TRI, with stepped
+     - The bound \|e_R\| + \|(1 - x) e_50 + x e_400\| at the actual f_TRI, with stepped
        trim readings.
      - Not built yet (model and trim procedure).
    * - R8
@@ -200,4 +201,93 @@ covers a case is not built yet, the row says so and the case is listed in
      - breaks a row
      - The limit is 0.003 % per pF.
      - Row ``precharge_per_pf``.
-
+   * - G1
+     - The triangle's thresholds came from a poly ladder of four 2.7 MOhm sections,
+       not the diode-connected PMOS divider that the specification names.
+     - breaks the specification
+     - Four diode-connected pfet_01v8_lvt, each in its own well with 9 pF of MIM
+       across it, start the taps at their quarters by the capacitive split, with a
+       small MIM to VDD on each tap that returns the charge of its wire and poly
+       loads. The filters and their balance copies stay.
+     - Row ``divider_settling`` (each tap within 5 mV of its final level 2 ms after
+       power-up) at every corner, ``divider_tap_shift``, ``oscillator_startup`` and
+       ``supply_change`` at every corner, and ``make crossings``.
+   * - G2
+     - convert, power and ripple read one settled state that the first of them
+       stored, so a bench run alone or under a fault was judged on another run's state.
+     - misleading figure
+     - One bench, settled, settles once at each corner and measures the duty, the
+       supply current and the ripple windows from its own state. Nothing is stored
+       between benches.
+     - Rows ``converts``, ``power`` and ``supply_ripple`` on ``settled.*``.
+   * - G3
+     - With the precharge gate held off in the top, 3 and 15 pF on SW settled the
+       loop 3.12 % apart, 0.26 % of reading per pF.
+     - breaks a row
+     - The precharge is in the top, with the short gate of G4.
+     - Rows ``precharge_residual`` and ``precharge_residual_mismatch``, and the
+       ``sw-capacitance`` make target with the precharge working (README).
+   * - G4
+     - A gate held for the whole off-time lets the buffer's Miller lag (440 to
+       650 uV) drive the thermistor for the off-time, about 0.1 % of reading of
+       drift after trim at 50 kOhm.
+     - breaks a row
+     - The gate closes only while SW rises, about 1 us, and the buffer has no chopper.
+       The ramp term (1 - D) C_SW/C_L that this leaves is carried by the model.
+     - Row ``precharge_residual``. ``precharge_per_pf`` and ``precharge_ramp_lag``
+       keep their limits and stay listed as unmet with their records.
+   * - G5
+     - Rows run on the extracted core were labelled "schematic" in the README.
+     - misleading figure
+     - A row whose bench runs every drawn cell as its extraction is labelled
+       "extracted core" in the README's table.
+     - The README's results table.
+   * - G6
+     - The gate-phase fault aimed at a row that was not met, so only one circuit
+       fault counted.
+     - missing coverage
+     - The fault now aims at the residual row. A fault aimed at a model figure comes
+       with the model.
+     - The sign-off's fault check. The second circuit fault is listed in
+       ``signoff/pending``.
+   * - G7
+     - The precharge in the top and benches that stand alone cost CI time that was
+       not measured.
+     - misleading figure
+     - The cost of a settled period was measured with the precharge in the top, the
+       search's finite-difference runs run side by side, the supply bench stops at
+       0.02 %, and the start-up run ends once its duty is within 5 % of its aim.
+     - The README's bench times from the final run, on 8 and on 2 cores.
+   * - G8
+     - The precharge gate held off in the top stood from SW to ground with 1 V across
+       it and drew charge from SW at 105 C, about -0.14 % of reading after trim.
+     - breaks a row
+     - With the short gate VPRE follows SNS, so the gate has only the buffer's offset
+       across it while the switch is off.
+     - Row ``switch_off_charge`` (the switch cell's off-state charge from SW, at most
+       0.5 nA) at every corner.
+   * - Q1
+     - At ff_hot f_TRI is about 6.1 kHz, so the residual of 0.0025 % per pF at 5 kHz
+       costs 0.03 % for a 10 pF change, against 0.01 % in the SW-pin line.
+     - breaks a row
+     - The residual gets 0.04 % of the budget, taken from the amplifier offset line.
+     - Row ``precharge_residual``. The model's sum is not built yet.
+   * - Q2
+     - Without a chopper the buffer's offset lands on every SW charge, and no bench
+       sampled it.
+     - breaks a row
+     - The gate opens while the buffer is still boosted, and the buffer is sized for
+       sigma(V_os) at most 1 mV.
+     - Row ``precharge_residual_mismatch``, eight samples at ss_cold and ff_hot.
+   * - Q3
+     - With the precharge in the top the whole run was estimated at 260 CPU-minutes.
+     - misleading figure
+     - As G7.
+     - The README's bench times from the final run.
+   * - Q4
+     - At 50 kOhm the whole-change row reads the ramp term and the residual together,
+       so it misses whatever the buffer does, and the fault reads like a working buffer.
+     - misleading figure
+     - The precharge bench reports the residual on its own under its own row, and
+       the fault aims at it.
+     - Row ``precharge_residual`` and the fault ``precharge_gate_phase``.
