@@ -42,7 +42,7 @@ class Board:
     vdd: float
     sensor: float
     ripple: tuple = None  # (period, delay) of a 100 mV peak-to-peak square, 1 ns edges
-    step: float = 0.2e-6  # largest transient step
+    step: float = 0.5e-6  # largest transient step
     ramp: float = None  # s, rise of the supply and the bias current from zero
     sw_capacitance: float = 3e-12  # F, the SW pin and its wiring
 

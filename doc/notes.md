@@ -85,6 +85,16 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The first shared search keyed each bench's netlist by its whole text, whose first comment line names the bench, so convert, power and ripple at tt each ran the search. The key now leaves out comment lines.
 - With the ladder in place, the twg_supply bench read 27.7 % of change at ss_cold, where the triangle's periods at both supplies differed by 0.9 %. It counted the falls of TRI from the samples of the whole run and then asked the measures for the last four by number, and the measures found one fall fewer, so three periods were taken as four. The bench now measures four periods from the first top turn after 1 ms, and runs 2.6 ms in place of 3 ms, since the ladder's taps settle at once.
 - The start-up bench now runs 20 ms in place of 30 ms. At 50 kOhm it read a duty ratio of 0.9755 at tt, well inside the row's window, in 14 CPU-minutes.
+- With the precharge in the top a settled-loop period cost about 3000 time points at tt (2650 at ff_hot, 3190 at ss_cold) and 26 to 31 CPU-seconds with the machine oversubscribed. Of those points, the 0.2 us step limit forced about 920 a period, each turn of TRI took about 230, the switch's closing 260, its opening with PRE's rise 540 and PRE's fall about 350. The precharge's two events thus cost about 630 points a period more than the switch's opening alone. One five-period search run from the same section (commit ef64e7f with the ladder divider, run alone beside four others), at four step limits:
+
+| Step limit | Points at tt | CPU s at tt | Duty at tt | Points at ss_cold | CPU s at ss_cold | Duty at ss_cold |
+|---|---|---|---|---|---|---|
+| 0.2 us (before) | 17982 | 155 | 0.40073366 | 18967 | 169 | 0.40072367 |
+| 0.5 us (now) | 14783 | 139 | 0.40073379 | 15053 | 150 | 0.40072417 |
+| 1 us | 13806 | 144 | 0.40073449 | 13834 | 149 | 0.40072424 |
+| 2 us | 9078 | 91 | 0.39577883 | | | |
+
+- The 0.2 us limit had been set before the truncation tolerance of 2, which now alone keeps the turns at ss_cold in place. At 0.5 us the duty moved by 0.00003 % at tt and 0.00012 % at ss_cold, every period length stayed the same to 10 ns, and a run cost 10 to 12 % less CPU. At 1 us the steps took more iterations and the CPU did not fall, and at 2 us the turns came early and the duty fell by 1.2 %. Every settled-loop run now has the 0.5 us limit, and the ripple windows keep their 0.1 us step.
 
 ## Layout
 
