@@ -35,12 +35,17 @@ FINE_STOP = (5e-5, 1e-4, 10)
 COARSE_STOP = (1e-3, 2e-3, 5)
 
 # The supply row holds the change between two settled duties to 0.3 %, so each search
-# may leave 0.02 %, which five-period runs resolve.
-SUPPLY_STOP = (2e-4, 4e-4, 5)
+# may leave 0.05 %, a sixth of it, which five-period runs resolve.
+SUPPLY_STOP = (5e-4, 1e-3, 5)
 
 # Largest change of a reference, tap or bias node between pre-roll sections, against each
 # stop. A 0.1 % stop is 0.4 mV of VCTRL, so those nodes need not rest to 20 uV for it.
-QUIET = {FINE_STOP: 20e-6, SUPPLY_STOP: 50e-6, COARSE_STOP: 200e-6}
+QUIET = {FINE_STOP: 20e-6, SUPPLY_STOP: 100e-6, COARSE_STOP: 200e-6}
+
+# Least and most pre-roll runs. The amplifier's inner nodes follow its mirror (about
+# 0.5 ms) and are left out of the quiet nodes, so the least count holds them. Two runs
+# (about 2.2 ms) leave about 1 % of their start, enough for the coarser stops.
+CENTRING = {FINE_STOP: (4, 8), SUPPLY_STOP: (2, 8), COARSE_STOP: (2, 8)}
 
 
 def folder(name):
@@ -52,7 +57,7 @@ def settled(board, name, offset=0.0, stop=FINE_STOP):
     runner = Runner(board, folder(name))
     duty = board.sensor / R_REF
     # The search starts near the ideal balance, SNS at VA and the duty at R_sen/R_ref.
-    runner.start(duty, scale=1 + offset, quiet=QUIET[stop])
+    runner.start(duty, scale=1 + offset, centring=CENTRING[stop], quiet=QUIET[stop])
     duty_tol, window_tol, periods = stop
     result = settle(runner, runner.slow(runner.anchor), STEP, periods, window_periods=WINDOW, max_runs=MAX_RUNS,
                     duty_tol=duty_tol, window_tol=window_tol, batch=runner.batch)

@@ -35,11 +35,11 @@ CTRI tri 0 20f
 * well inside the row's 10 % window, and at 20 ms at the latest. At 50 kOhm the duty
 * came within 10 % of its end value from about 10 ms. startup.py then reads the duty
 * from the whole waveform, so the check only decides where the run ends.
-* The tolerances are those of the settled-loop runs (homir/loop.py): a truncation
+* The tolerances and the KLU solver are those of the settled-loop runs (homir/loop.py): a truncation
 * tolerance of 2 and a charge tolerance of 1e-15 C keep the triangle's latch from
 * answering early or ringing into a runt on TRI, as it did once at 29 ms with the
 * kit's defaults.
-.option chgtol=1e-15 trtol=2
+.option chgtol=1e-15 trtol=2 klu
 .tran 0.25u 20m 0 0.5u
 .save v(xdut.ph) v(tri)
 .param check_first=8m check_step=1m margin=0.05

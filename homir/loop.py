@@ -90,8 +90,10 @@ def cell_files(netlist=None):
 # 0.57 of the older set (reltol 3e-5, 1e-17 C) a period, and the settled duty at tt
 # and 1.62 V moved by 0.00005 % against it. A charge tolerance of 1e-14 C moved the
 # five-period duty by 0.09 %, and device bypass moved the settled duty by 0.006 %.
-# The pre-roll, the searches and the windows all run with this set.
-OPTIONS = ".option reltol=1e-4 chgtol=1e-15 trtol=2"
+# The pre-roll, the searches and the windows all run with this set. KLU in place of
+# ngspice's own sparse solver cut a five-period run at tt by 26 % and a ripple window
+# by 25 %, with the same time points and the duty moved by 0.00001 %.
+OPTIONS = ".option reltol=1e-4 chgtol=1e-15 trtol=2 klu"
 
 
 def deck(board, initial, stop, netlist=None):
