@@ -95,7 +95,7 @@ Each entry is a failure met while building the readout, with its cause and the f
 | 2 us | 9078 | 91 | 0.39577883 | | | |
 
 - The 0.2 us limit had been set before the truncation tolerance of 2, which now alone keeps the turns at ss_cold in place. At 0.5 us the duty moved by 0.00003 % at tt and 0.00012 % at ss_cold, every period length stayed the same to 10 ns, and a run cost 10 to 12 % less CPU. At 1 us the steps took more iterations and the CPU did not fall, and at 2 us the turns came early and the duty fell by 1.2 %. Every settled-loop run now has the 0.5 us limit, and the ripple windows keep their 0.1 us step.
-- A first whole run with the precharge in the top and benches that stand alone (commit ef64e7f, 8 cores) was stopped after 50 minutes, with the supply and ripple parts still running and the load near 20. Each supply search spent five pre-roll runs (about 25 periods), three finite-difference runs, three to five Newton updates, each moving the duty by about half the one before along the slow mode, and a ten-period window. Each ripple window cost about 7 CPU-minutes for its 2.35 periods, 56 time points at each of the 400 ripple edges a period. The start-up run took 13 ms to reach its window, with the duty overshooting to 1.27 times its aim at 10 ms. CPU time a period was 1.3 to 1.6 times higher with the machine oversubscribed than alone.
+- A first whole run with the precharge in the top and benches that stand alone (commit ef64e7f, 8 cores) was stopped after 50 minutes, with the supply and ripple parts still running and the load near 20. Each supply search spent five pre-roll runs (about 25 periods), three finite-difference runs, three to five Newton updates, each moving the duty by about half the one before along the slow mode, and a ten-period window. Each ripple window cost about 7 CPU-minutes for its 2.35 periods, 56 time points at each of the 400 ripple edges a period. The start-up run had not come within 5 % of its aim by 13 ms, its duty having overshot to 1.28 times the aim near 10 ms. CPU time a period was 1.3 to 1.6 times higher with the machine oversubscribed than alone.
 - KLU in place of ngspice's own sparse solver cut a five-period search run at tt from 105 to 78 CPU-seconds and a 40 us ripple stretch from 22.1 to 16.5, run alone, with the same time points and the duty moved by 0.00001 %. Every whole-loop deck now uses it.
 - The coarse and supply searches now end their pre-roll after two runs once the references, taps and bias rest, where the fine stop keeps four. The supply searches stop at 0.05 %, a sixth of the row's limit, in place of 0.02 %, which took one or two more five-period runs each.
 
