@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from homir.loop import Board, Runner, environment_vdd  # noqa: E402
+from homir.loop import LEAD, Board, Runner, environment_vdd  # noqa: E402
 from homir.loopgain import R_REF  # noqa: E402
 from homir.figures import relative_change, worst_shift  # noqa: E402
 from homir.settle import settle  # noqa: E402
@@ -103,7 +103,8 @@ def supply(low, high):
 def window(board, name, state, period):
     """Duty of RIPPLE_PERIODS periods from a given state, in a process of its own."""
     runner = Runner(board, folder(name), period=period)
-    return runner.simulate(state, RIPPLE_PERIODS, margin=1.05).reading.duty
+    # A ripple edge costs about 56 time points, so the run ends soon after its last turn.
+    return runner.simulate(state, RIPPLE_PERIODS, margin=1.02, tail=LEAD / 2).reading.duty
 
 
 def settled_loop(vdd, corner):

@@ -151,10 +151,10 @@ class Runner:
         if self.session is None:
             self.session = open_session(self.folder / "ngspice.log")
 
-    def simulate(self, initial, periods, margin):
+    def simulate(self, initial, periods, margin, tail=4 * LEAD):
         self.count += 1
         record = run_deck(self.session, self.board, self.folder / f"run{self.count}.sp", self.netlist, initial,
-                          periods, margin, self.period, self.straddle)
+                          periods, margin, self.period, self.straddle, tail)
         return self._keep(record)
 
     def _keep(self, record):
@@ -270,9 +270,9 @@ def open_session(log):
     return session
 
 
-def run_deck(session, board, path, netlist, initial, periods, margin, period, straddle):
+def run_deck(session, board, path, netlist, initial, periods, margin, period, straddle, tail=4 * LEAD):
     """One run from a full set of node voltages: its duty over whole periods and its state at the last section."""
-    stop = LEAD + periods * period * margin + 4 * LEAD
+    stop = LEAD + periods * period * margin + tail
     path.write_text(deck(board, initial, stop, netlist))
     before = resource.getrusage(resource.RUSAGE_SELF)
     session.run(path)
