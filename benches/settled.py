@@ -42,9 +42,10 @@ SUPPLY_STOP = (5e-4, 1e-3, 5)
 # stop. A 0.1 % stop is 0.4 mV of VCTRL, so those nodes need not rest to 20 uV for it.
 QUIET = {FINE_STOP: 20e-6, SUPPLY_STOP: 100e-6, COARSE_STOP: 200e-6}
 
-# Least and most pre-roll runs. The amplifier's inner nodes follow its mirror (about
-# 0.5 ms) and are left out of the quiet nodes, so the least count holds them. Two runs
-# (about 2.2 ms) leave about 1 % of their start, enough for the coarser stops.
+# Least and most pre-roll runs of three periods after the first. The amplifier's inner
+# nodes follow its mirror (about 0.5 ms) and are left out of the quiet nodes, so the
+# least count holds them. Two runs (about 2.3 ms in all) leave about 1 % of their start,
+# enough for the coarser stops.
 CENTRING = {FINE_STOP: (4, 8), SUPPLY_STOP: (2, 8), COARSE_STOP: (2, 8)}
 
 

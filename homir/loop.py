@@ -188,7 +188,7 @@ class Runner:
             answers.append((end, record.reading.duty))
         return answers
 
-    def start(self, duty, scale=1.0, periods=4, centring=(4, 8), quiet=20e-6):
+    def start(self, duty, scale=1.0, periods=3, centring=(4, 8), quiet=20e-6):
         """Pre-roll from an operating point with the triangle held under its bottom threshold.
 
         The operating point leaves the Miller node wherever the open loop's DC gain puts it,

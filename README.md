@@ -37,7 +37,7 @@ Each time the switch opens, the SW pin's 3 to 15 pF of pin and cable capacitance
 
 ## Results
 
-Every figure below is from transistor-level simulation in ngspice 45 with the kit's models. The three drawn cells (homir_arms, homir_pair, homir_switch) are simulated from their capacitance-only extraction, so a row on the whole readout (power and supply_ripple among them) runs the extracted core. The column Netlist is the sign-off's label: it says "schematic" for every bench that also runs undrawn cells, although the drawn cells in it are their extractions, as the run's netlists folder shows. The other cells are schematics with estimated wire loads. The rows of the model, the counter and its flow are open because those parts are not built yet. The list of open items is `signoff/pending`, which CI prints.
+Every figure below is from transistor-level simulation in ngspice 45 with the kit's models. The three drawn cells (homir_arms, homir_pair, homir_switch) are simulated from their capacitance-only extraction, so a row on the whole readout (power and supply_ripple among them) runs the extracted core. The sign-off labels every bench that also runs undrawn cells "schematic". In the column Netlist below, a row whose bench ran every drawn cell from its extraction is labelled "extracted core" instead, read from the cells that the run simulated. The other cells are schematics with estimated wire loads. The rows of the model, the counter and its flow are open because those parts are not built yet. The list of open items is `signoff/pending`, which CI prints.
 
 The drawn cells' own configurations each ended in SIGNOFF PASS in the same run: zero DRC errors in KLayout and Magic, an LVS match in netgen, and their rows at tt, ss_cold and ff_hot.
 
@@ -250,19 +250,20 @@ The tests use numpy, scipy and pytest, and `doc/plots.py` uses matplotlib. Every
 
 ## Runs outside CI
 
-These runs take longer than CI allows, so they are make targets. The figures below are from their runs on the circuit and code of commit 7013cea, run side by side on the 8 cores.
+These runs take longer than CI allows, so they are make targets. Each row names the circuit it ran on.
 
-| Run | What it showed | CPU minutes |
-|---|---|---|
-| `make settling` | starts 1 % above and 1 % below at tt settled to duties of 0.39680434 and 0.39680441, a spread of 0.000018 % against the row's 0.02 % | 18 |
-| `make sw-capacitance` | with 3 pF on SW the loop settled at 0.39680435 and with 15 pF at 0.38460090, 3.12 % apart or 0.26 % of reading per pF | 20 |
-| `make recovery` | five cases at tt, every one within 0.1 % of its settled duty within 169 ms, none latched (below) | 216 |
+| Run | Circuit | What it showed | CPU minutes |
+|---|---|---|---|
+| `make sw-capacitance` | commit 960af96, precharge in the top, diode divider | with 3 pF on SW the loop settled at a duty of 0.39993640 and with 15 pF at 0.39964908, 0.0719 % apart or 0.0060 % of reading per pF | 60 |
+| `make sw-capacitance` | commit 7013cea, precharge gate held off | 0.39680435 and 0.38460090, 3.12 % apart or 0.26 % of reading per pF | 20 |
+| `make settling` | commit 7013cea | starts 1 % above and 1 % below at tt settled to duties of 0.39680434 and 0.39680441, a spread of 0.000018 % against the row's 0.02 % | 18 |
+| `make recovery` | commit 7013cea | five cases at tt, every one within 0.1 % of its settled duty within 169 ms, none latched (below) | 216 |
 
-The SW-capacitance run shows the loop as it is now: the precharge buffer still misses two of its rows, so the top holds the precharge gate off and SW charges from SNS through the thermistor. The 0.26 % per pF agrees with R_ref C_SW f_TRI, 0.25 % per pF at 5 kHz, so the loop adds nothing beyond the block figure. With the buffer in the top the precharge bench predicts 0.0012 to 0.0035 % per pF.
+With the precharge working, the SW capacitance moves the settled reading by 0.0060 % per pF at 200 kOhm, against 0.26 % per pF with the gate held off. That is the ramp term (1 - D) C_SW / C_L, 0.0060 % per pF at D = 0.4, which the short gate leaves by design and which does not drift. The precharge bench puts the buffer's own residual at 0.0006 to 0.0010 % per pF over the corners.
 
-The recovery run (`make recovery`, five cases side by side, 5.4 to 5.8 CPU-seconds a period) gives the time from the event to the start of the first ten-period window from which every later window stays within 0.1 % of the settled duty, with the settled duty extrapolated from the last windows by Aitken's method, and each run stops at the first window that lies within 0.1 % of it. After power-up a reading is valid from 36.5 ms at 50 kOhm, 80.8 ms at 200 kOhm and 94.9 ms at 400 kOhm. After a shorted sensor, held at duty 0.003 and reconnected to 50 kOhm, it is valid from 34.2 ms, and after an open sensor, held at duty 1 and reconnected to 400 kOhm, from 169.0 ms, the slowest case. No case latched. The extrapolated duties (0.09925, 0.39687 and 0.79369 to 0.79372) lie within 0.02 % of the settled searches' at 200 kOhm. `doc/recovery.md` holds the table that the run wrote.
+The settling and recovery runs were not repeated on the present circuit (precharge in the top, diode divider, 0.5 us step limit, KLU), so their figures stand for the circuit of commit 7013cea only.
 
-`make crossings` ran each block's shortest bench at the four crossings of the ranges on the circuit of commit 93dcc6a, the same circuit as 7013cea (`doc/crossings.md`). Every row held there except the precharge buffer's: precharge_per_pf missed at ff_hot_lo (0.0042 %) and ss_passives_low (0.0035 %), and precharge_ramp_lag at all four (408 to 587 uV). Those rows stay open in `signoff/pending` after three recorded attempts each.
+The recovery run (`make recovery`, five cases side by side, 5.4 to 5.8 CPU-seconds a period) gives the time from the event to the start of the first ten-period window from which every later window stays within 0.1 % of the settled duty, with the settled duty extrapolated from the last windows by Aitken's method, and each run stops at the first window that lies within 0.1 % of it. After power-up a reading was valid from 36.5 ms at 50 kOhm, 80.8 ms at 200 kOhm and 94.9 ms at 400 kOhm. After a shorted sensor, held at duty 0.003 and reconnected to 50 kOhm, it was valid from 34.2 ms, and after an open sensor, held at duty 1 and reconnected to 400 kOhm, from 169.0 ms, the slowest case. No case latched. `doc/recovery.md` holds the table that the run wrote.
 
 ## Layout
 
