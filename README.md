@@ -261,6 +261,8 @@ These runs take longer than CI allows, so they are make targets. Each row names 
 
 With the precharge working, the SW capacitance moves the settled reading by 0.0060 % per pF at 200 kOhm, against 0.26 % per pF with the gate held off. That is the ramp term (1 - D) C_SW / C_L, 0.0060 % per pF at D = 0.4, which the short gate leaves by design and which does not drift. The precharge bench puts the buffer's own residual at 0.0006 to 0.0010 % per pF over the corners.
 
+`make crossings` ran each block's shortest bench once at each of the four crossings of the ranges on the circuit of commit 960af96 (`doc/crossings.md`), with the precharge in the top and the diode divider. Every row held there except precharge_per_pf (0.0094 to 0.0096 %) and precharge_ramp_lag (1075 to 1214 uV), which the short gate leaves open by design (see `signoff/pending`), and the divider's tap shift at ff_hot_lo and ff_passives_high (0.0055 and 0.0073 mV against 0.3 mV), which the sign-off refused as figures that seem to lack their unit's prefix. The bench now lists that figure as printed. The precharge residual stayed at 0.0005 to 0.0008 % per pF there, in eight mismatch samples too, and the switch cell's off-state charge at 0.40 nA or less.
+
 The settling and recovery runs were not repeated on the present circuit (precharge in the top, diode divider, 0.5 us step limit, KLU), so their figures stand for the circuit of commit 7013cea only.
 
 The recovery run (`make recovery`, five cases side by side, 5.4 to 5.8 CPU-seconds a period) gives the time from the event to the start of the first ten-period window from which every later window stays within 0.1 % of the settled duty, with the settled duty extrapolated from the last windows by Aitken's method, and each run stops at the first window that lies within 0.1 % of it. After power-up a reading was valid from 36.5 ms at 50 kOhm, 80.8 ms at 200 kOhm and 94.9 ms at 400 kOhm. After a shorted sensor, held at duty 0.003 and reconnected to 50 kOhm, it was valid from 34.2 ms, and after an open sensor, held at duty 1 and reconnected to 400 kOhm, from 169.0 ms, the slowest case. No case latched. `doc/recovery.md` holds the table that the run wrote.
