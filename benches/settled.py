@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from homir.loop import LEAD, Board, Runner, environment_vdd  # noqa: E402
+from homir.loop import LEAD, Board, Runner, environment_vdd, workers  # noqa: E402
 from homir.loopgain import R_REF  # noqa: E402
 from homir.figures import relative_change, worst_shift  # noqa: E402
 from homir.settle import settle  # noqa: E402
@@ -74,7 +74,7 @@ def settled_duty(board, name, offset=0.0, stop=FINE_STOP):
 def in_parallel(cases, stop=FINE_STOP):
     """Two searches at once, each in a process of its own with one ngspice thread."""
     context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(cases), mp_context=context) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers(len(cases)), mp_context=context) as pool:
         futures = {name: pool.submit(settled_duty, board, name, offset, stop) for name, board, offset in cases}
         return {name: future.result() for name, future in futures.items()}
 
@@ -136,7 +136,7 @@ def settled_loop(vdd, corner):
         boards[f"phase{int(phase * 1000)}"] = Board(vdd, SENSOR, ripple=(ripple_period, phase * ripple_period),
                                                      step=RIPPLE_STEP)
     context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(boards), mp_context=context) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers(len(boards)), mp_context=context) as pool:
         futures = {name: pool.submit(window, board, name, state, period) for name, board in boards.items()}
         duties = {name: future.result() for name, future in futures.items()}
 

@@ -174,7 +174,7 @@ class Runner:
         jobs = [(self.board, self.folder / f"run{first + index}.sp", self.netlist, initial, periods, 1.15,
                  self.period, self.straddle) for index, initial in enumerate(initials)]
         context = multiprocessing.get_context("spawn")
-        with concurrent.futures.ProcessPoolExecutor(max_workers=len(jobs) - 1, mp_context=context) as pool:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers(len(jobs) - 1, spare=1), mp_context=context) as pool:
             futures = [pool.submit(run_in_process, *job) for job in jobs[1:]]
             records = [run_deck(self.session, *jobs[0])] + [future.result() for future in futures]
 
@@ -255,6 +255,14 @@ class Runner:
         print(f"* {self.folder.name} run {self.count}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> {end[1]:.6f} V, "
               f"duty {record.reading.duty:.7f} over {periods} periods{cost(record)}", flush=True)
         return end, record.reading.duty
+
+
+def workers(jobs, spare=0):
+    """Processes for jobs side by side, no more than the cores this process may use, less those spared.
+
+    More simulations than cores cost more CPU each, and gain nothing on a machine with few cores.
+    """
+    return max(1, min(jobs, len(os.sched_getaffinity(0)) - spare))
 
 
 def cost(record):

@@ -100,6 +100,7 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The coarse and supply searches now end their pre-roll after two runs once the references, taps and bias rest, where the fine stop keeps four. The supply searches stop at 0.05 %, a sixth of the row's limit, in place of 0.02 %, which took one or two more five-period runs each.
 - The sign-off refused the divider's tap shift of 0.0041 mV at ff_hot (0.0055 mV at ff_hot_lo in make crossings) as a figure that seems to lack its unit's prefix, so the row read "not measured" and would have failed. The divider_ripple, supply, settled and precharge benches now list the figures that can lie far below their limits in as_printed.
 - The pre-roll's runs now take three periods each in place of four, the first from the operating point with its margin of 1.6.
+- On 2 cores the sign-off runs two benches at once, and with every finite-difference run and ripple window in a process of its own up to twelve simulations shared the two cores. The settled bench then took 31.6 CPU-minutes at tt and 37.7 at ss_cold, against 27.4 at tt with the machine loaded to about eight. The process pools now hold no more workers than the cores that the run may use.
 
 ## Layout
 
