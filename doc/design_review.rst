@@ -120,7 +120,7 @@ covers a case is not built yet, the row says so and the case is listed in
      - breaks a row
      - The ripple bench measures the settled triangle period and sets the ripple
        period to it divided by the nearest whole number of cycles.
-     - Row ``supply_ripple`` (``benches/settled.py``, ripple).
+     - Row ``supply_ripple`` (``benches/settled.py``, settled).
    * - F1
      - At ff, 105 C and 1.62 V the settling search stopped after eight runs with its
        last update at 0.020 %, so supply_change had no figure at ff_hot.
@@ -195,7 +195,7 @@ covers a case is not built yet, the row says so and the case is listed in
      - The ripple bench runs five windows in series after its search.
      - misleading figure
      - It settles once and runs the quiet window and the four phases side by side.
-     - The ripple bench's time in the README.
+     - The settled bench's time in the README, whose ripple windows now run there.
    * - P5
      - 0.005 % per pF for a 10 pF change is 0.05 %, above the pin's 0.04 % budget.
      - breaks a row
@@ -257,7 +257,10 @@ covers a case is not built yet, the row says so and the case is listed in
      - The cost of a settled period was measured with the precharge in the top, the
        search's finite-difference runs run side by side, the supply bench stops at
        0.02 %, and the start-up run ends once its duty is within 5 % of its aim.
-     - The README's bench times from the final run, on 8 and on 2 cores.
+     - The README's bench times from the final run. Not met yet: the run of commit
+       4cca4f1 took 40.5 minutes on six cores and about 245 CPU-minutes, and the run of
+       commit 45f9a3e on two cores took 115.2 minutes, so the case stays open in
+       ``signoff/pending`` (ci_time).
    * - G8
      - The precharge gate held off in the top stood from SW to ground with 1 V across
        it and drew charge from SW at 105 C, about -0.14 % of reading after trim.
@@ -282,8 +285,8 @@ covers a case is not built yet, the row says so and the case is listed in
    * - Q3
      - With the precharge in the top the whole run was estimated at 260 CPU-minutes.
      - misleading figure
-     - As G7.
-     - The README's bench times from the final run.
+     - As G7, and the whole-loop decks run on KLU at a 0.5 us step limit.
+     - The README's bench times from the final run. Not met yet, as G7.
    * - Q4
      - At 50 kOhm the whole-change row reads the ramp term and the residual together,
        so it misses whatever the buffer does, and the fault reads like a working buffer.

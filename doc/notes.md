@@ -98,7 +98,7 @@ Each entry is a failure met while building the readout, with its cause and the f
 - A first whole run with the precharge in the top and benches that stand alone (commit ef64e7f, 8 cores) was stopped after 50 minutes, with the supply and ripple parts still running and the load near 20. Each supply search spent five pre-roll runs (about 25 periods), three finite-difference runs, three to five Newton updates, each moving the duty by about half the one before along the slow mode, and a ten-period window. Each ripple window cost about 7 CPU-minutes for its 2.35 periods, 56 time points at each of the 400 ripple edges a period. The start-up run had not come within 5 % of its aim by 13 ms, its duty having overshot to 1.28 times the aim near 10 ms. CPU time a period was 1.3 to 1.6 times higher with the machine oversubscribed than alone.
 - KLU in place of ngspice's own sparse solver cut a five-period search run at tt from 105 to 78 CPU-seconds and a 40 us ripple stretch from 22.1 to 16.5, run alone, with the same time points and the duty moved by 0.00001 %. Every whole-loop deck now uses it.
 - The coarse and supply searches now end their pre-roll after two runs once the references, taps and bias rest, where the fine stop keeps four. The supply searches stop at 0.05 %, a sixth of the row's limit, in place of 0.02 %, which took one or two more five-period runs each.
-- The sign-off refused the divider's tap shift of 0.0041 mV at ff_hot (0.0055 mV at ff_hot_lo in make crossings) as a figure that seems to lack its unit's prefix, so the row read "not measured" and would have failed. The divider_ripple, supply, settled and precharge benches now list the figures that can lie far below their limits in as_printed.
+- `signoff sim` refused the divider's tap shift of 0.0041 mV at ff_hot (0.0055 mV at ff_hot_lo in make crossings) as a figure that seems to lack its unit's prefix, so the row read "not measured". The whole sign-off run of commit 45f9a3e took the same figure. The divider_ripple, supply, settled and precharge benches now list the figures that can lie far below their limits in as_printed, so that a single bench run judges them too.
 - The pre-roll's runs now take three periods each in place of four, the first from the operating point with its margin of 1.6.
 - On 2 cores the sign-off runs two benches at once, and with every finite-difference run and ripple window in a process of its own up to twelve simulations shared the two cores. The settled bench then took 31.6 CPU-minutes at tt and 37.7 at ss_cold, against 27.4 at tt with the machine loaded to about eight. The process pools now hold no more workers than the cores that the run may use.
 
