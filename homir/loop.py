@@ -165,8 +165,7 @@ class Runner:
     def batch(self, targets, periods):
         """The runs from several targets side by side, each but the first in a process of its own.
 
-        Every run starts from the sections recorded before the batch, so the result is the
-        same as running them one after the other from that log.
+        Every run starts from the sections recorded before the batch.
         """
         initials = [self.shifted(np.asarray(target, dtype=float)) for target in targets]
         first = self.count + 1
@@ -181,12 +180,15 @@ class Runner:
         answers = []
         for index, (target, record) in enumerate(zip(targets, records)):
             self._keep(record)
-            end = self.slow(record.state)
-            print(f"* {self.folder.name} run {first + index}: SNS {target[0]:.6f} -> {end[0]:.6f} V, "
-                  f"VCTRL {target[1]:.6f} -> {end[1]:.6f} V, duty {record.reading.duty:.7f} over {periods} periods"
-                  f"{cost(record)}", flush=True)
-            answers.append((end, record.reading.duty))
+            answers.append(self._announce(first + index, target, record, periods))
         return answers
+
+    def _announce(self, number, target, record, periods):
+        """Print a search run and return its end state and duty."""
+        end = self.slow(record.state)
+        print(f"* {self.folder.name} run {number}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> "
+              f"{end[1]:.6f} V, duty {record.reading.duty:.7f} over {periods} periods{cost(record)}", flush=True)
+        return end, record.reading.duty
 
     def start(self, duty, scale=1.0, periods=3, centring=(4, 8), quiet=20e-6):
         """Pre-roll from an operating point with the triangle held under its bottom threshold.
@@ -251,10 +253,7 @@ class Runner:
     def __call__(self, target, periods):
         target = np.asarray(target, dtype=float)
         record = self.simulate(self.shifted(target), periods, margin=1.15)
-        end = self.slow(record.state)
-        print(f"* {self.folder.name} run {self.count}: SNS {target[0]:.6f} -> {end[0]:.6f} V, VCTRL {target[1]:.6f} -> {end[1]:.6f} V, "
-              f"duty {record.reading.duty:.7f} over {periods} periods{cost(record)}", flush=True)
-        return end, record.reading.duty
+        return self._announce(self.count, target, record, periods)
 
 
 def workers(jobs, spare=0):
