@@ -101,6 +101,7 @@ Each entry is a failure met while building the readout, with its cause and the f
 - `signoff sim` refused the divider's tap shift of 0.0041 mV at ff_hot (0.0055 mV at ff_hot_lo in make crossings) as a figure that seems to lack its unit's prefix, so the row read "not measured". The whole sign-off run of commit 45f9a3e took the same figure. The divider_ripple, supply, settled and precharge benches now list the figures that can lie far below their limits in as_printed, so that a single bench run judges them too.
 - The pre-roll's runs now take three periods each in place of four, the first from the operating point with its margin of 1.6.
 - On 2 cores the sign-off runs two benches at once, and with every finite-difference run and ripple window in a process of its own up to twelve simulations shared the two cores. The settled bench then took 31.6 CPU-minutes at tt and 37.7 at ss_cold, against 27.4 at tt with the machine loaded to about eight. The process pools now hold no more workers than the cores that the run may use.
+- The settled bench at ff_hot took 6.1 CPU-minutes on an otherwise idle machine (commit af3ca89) and 11.2 in the whole run of commit 4cca4f1 on six cores, with the same duty ratio. The CPU minutes in the README's time table are those of a full machine.
 
 ## Layout
 
