@@ -33,7 +33,7 @@ The error amplifier integrates SNS against the ratio node VA. Its output VCTRL i
 
 Each cell is one hand-written subcircuit in `spice/`. The leaf cells (homir_bias, homir_arms, homir_vafilter, homir_switch, homir_driver, homir_prebuf, homir_pair, homir_comp, homir_divider) are listed in the sign-off configuration, and the benches include their parents (homir_amp, homir_twg and the top, homir).
 
-Each time the switch opens, the SW pin's 3 to 15 pF of pin and cable capacitance must charge to V(SNS). Through the thermistor alone that would take 0.25 % of reading per pF from SNS, and trim removes it only for the wiring present at trim. The driver therefore closes a precharge gate from VPRE onto SW a gate delay after the switch opens (0.4 to 0.8 ns over the corners) and opens it again about 1 us later (0.8 to 1.3 us). VPRE comes from homir_prebuf, a buffer of SNS that is boosted only around that pulse. The gap acts as on-time, about 2.5 Ohm per ns at 5 kHz. After the gate opens, SW still follows the SNS ramp through the thermistor for the rest of the off-time, which takes (1 - D) C_SW / C_L of the reading (0.009 % per pF at 50 kOhm). That term does not drift with temperature or supply and is left to the model.
+Each time the switch opens, the SW pin's 3 to 15 pF of pin and cable capacitance must charge to V(SNS). Through the thermistor alone that would take 0.25 % of reading per pF from SNS, and trim removes it only for the wiring present at trim. The driver therefore closes a precharge gate from VPRE onto SW a gate delay after the switch opens (0.4 to 0.8 ns over the corners) and opens it again about 1 us later (0.8 to 1.3 us), as the precharge bench measured them on the schematic at tt, ss_cold and ff_hot in the run of commit 4cca4f1 named below. VPRE comes from homir_prebuf, a buffer of SNS that is boosted only around that pulse. The gap acts as on-time, about 2.5 Ohm per ns at 5 kHz. After the gate opens, SW still follows the SNS ramp through the thermistor for the rest of the off-time, which takes (1 - D) C_SW / C_L of the reading (0.009 % per pF at 50 kOhm). That term does not drift with temperature or supply and is left to the model.
 
 ## Results
 
