@@ -30,17 +30,23 @@ RIPPLE_CORNERS = ("tt", "ss_cold")  # where the ripple row is judged
 # the fine stop, with ten-period runs, since five-period runs see too little of the slow
 # mode: their settled duties from starts 1 % above and below differed by 0.018 % at tt.
 # A function window, a current and runs compared from one state need only the coarse
-# stop, where five periods serve.
+# stop, where four periods serve.
 FINE_STOP = (5e-5, 1e-4, 10)
-COARSE_STOP = (1e-3, 2e-3, 5)
+COARSE_STOP = (1e-3, 2e-3, 4)
 
 # The supply row holds the change between two settled duties to 0.3 %, so each search
-# may leave 0.05 %, a sixth of it, which five-period runs resolve.
-SUPPLY_STOP = (5e-4, 1e-3, 5)
+# may leave 0.05 %, a sixth of it, which four-period runs resolve: at ss_cold the change
+# read 0.0172 % with them and 0.0114 % with five-period runs, which cost 8 % more.
+SUPPLY_STOP = (5e-4, 1e-3, 4)
 
 # Largest change of a reference, tap or bias node between pre-roll sections, against each
 # stop. A 0.1 % stop is 0.4 mV of VCTRL, so those nodes need not rest to 20 uV for it.
 QUIET = {FINE_STOP: 20e-6, SUPPLY_STOP: 100e-6, COARSE_STOP: 200e-6}
+
+# Periods of the window from the settled state. The supply search's window is a run
+# of its own four-period map, so its drift through the probed Jacobian is checked as
+# well; ten periods there cost a sixth of each search and told its 0.05 % no better.
+WINDOWS = {FINE_STOP: WINDOW, COARSE_STOP: WINDOW, SUPPLY_STOP: SUPPLY_STOP[2]}
 
 # Least and most pre-roll runs of three periods after the first. The amplifier's inner
 # nodes follow its mirror (about 0.5 ms) and are left out of the quiet nodes, so the
@@ -60,7 +66,7 @@ def settled(board, name, offset=0.0, stop=FINE_STOP):
     # The search starts near the ideal balance, SNS at VA and the duty at R_sen/R_ref.
     runner.start(duty, scale=1 + offset, centring=CENTRING[stop], quiet=QUIET[stop])
     duty_tol, window_tol, periods = stop
-    result = settle(runner, runner.slow(runner.anchor), STEP, periods, window_periods=WINDOW, max_runs=MAX_RUNS,
+    result = settle(runner, runner.slow(runner.anchor), STEP, periods, window_periods=WINDOWS[stop], max_runs=MAX_RUNS,
                     duty_tol=duty_tol, window_tol=window_tol, batch=runner.batch)
     print(f"* {name}: {result.runs} search runs, last update {result.change * 100:.5f} % of reading, "
           f"window agreement {result.agreement * 100:.5f} %, multipliers {np.round(result.multipliers, 4).tolist()}")

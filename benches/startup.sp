@@ -1,45 +1,19 @@
-* homir start-up from a supply ramp at 50 kOhm
-.include spice/homir_bias.spice
-.include spice/homir_arms.spice
-.include spice/homir_vafilter.spice
-.include spice/homir_switch.spice
-.include spice/homir_driver.spice
-.include spice/homir_prebuf.spice
-.include spice/homir_pair.spice
-.include spice/homir_comp.spice
-.include spice/homir_divider.spice
-.include spice/homir_amp.spice
-.include spice/homir_twg.spice
-.include spice/homir.spice
-.param vdd=1.8
-.param rref=500k rsen=50k
-
-* BOARD
-VSUP vsup 0 PWL(0 0 10u {vdd})
-RSUP vsup vdd 1
-XDUT sns sw ibias pwm tri vdd 0 homir
-RREF vdd sns {rref}
-CL sns 0 10n
-RSEN sns sw {rsen}
-CSNS sns 0 3p
-CSW sw 0 3p
-IB vdd ibias PWL(0 0 10u 100n)
-RIB vdd ibias 100meg
-CIB vdd ibias 1p
-CPWM pwm 0 20f
-CTRI tri 0 20f
-
+* homir start-up from a supply ramp at 50 kOhm: the run and its checks
+* benches/startup.py puts the kit, the cells (their fingers merged as in the
+* settled-loop runs), the top and the board in front of this text, with the board's
+* supply and bias current rising from zero in 10 us.
 * RUN
 * The run stops at the first check, from 8 ms on and every millisecond, at which the
-* last ten periods and the ten before them both read a duty ratio within 5 % of one,
-* well inside the row's 10 % window, and at 20 ms at the latest. At 50 kOhm the duty
-* came within 10 % of its end value from about 10 ms. startup.py then reads the duty
-* from the whole waveform, so the check only decides where the run ends.
-* The tolerances and the KLU solver are those of the settled-loop runs (homir/loop.py): a truncation
-* tolerance of 2 and a charge tolerance of 1e-15 C keep the triangle's latch from
-* answering early or ringing into a runt on TRI, as it did once at 29 ms with the
-* kit's defaults.
-.option chgtol=1e-15 trtol=2 klu
+* last ten periods read a duty ratio within 5 % of one, half the row's 10 % window,
+* and nearer one than the ten before them, so the loop is still closing on it; and at
+* 20 ms at the latest. At 50 kOhm the board's 10 nF on SNS sets the last approach,
+* about 2.5 ms, and the ratio came down from 1.28 near 10 ms to 1.05 at 14 ms.
+* startup.py then reads the duty from the whole waveform, so the check only decides
+* where the run ends.
+* The tolerances and the KLU solver are those of the settled-loop runs (homir/loop.py):
+* a truncation tolerance of 2 and a charge tolerance of 1e-15 C keep the triangle's
+* latch from answering early or ringing into a runt on TRI, as it did once at 29 ms
+* with the kit's defaults.
 .tran 0.25u 20m 0 0.5u
 .save v(xdut.ph) v(tri)
 .param check_first=8m check_step=1m margin=0.05
@@ -72,8 +46,8 @@ repeat 12
     let ratio_before = on_before/(t1 - t0)*ratio
     let ratio_last = on_last/(t2 - t1)*ratio
     echo "check at $&check s: duty ratio $&ratio_before then $&ratio_last"
-    if abs(ratio_before - 1) < margin
-      if abs(ratio_last - 1) < margin
+    if abs(ratio_last - 1) < margin
+      if abs(ratio_last - 1) < abs(ratio_before - 1)
         break
       end
     end

@@ -20,6 +20,16 @@ PARENTS = ("homir_amp", "homir_twg", "homir")
 # any duty below about 0.9 and no comparator is deciding.
 LEAD = 10e-6
 
+# A run from a known period simulates its periods times this, and LEAD past them: it
+# ends soon after the top turn that closes its last period, whose section it needs.
+# The runs of one search change the triangle's period by far less than the 3 %
+# (0.15 us a period at tt) and the extra LEAD leave, and a run that came out short
+# would fail on its missing periods. The 15 % and four LEAD that were left before
+# cost about an eighth of every search run. Only a pre-roll's first run, whose
+# period is not yet known, keeps a wide margin.
+MARGIN = 1.03
+FIRST_MARGIN = 1.6
+
 # Nodes that carry each slow state. SW follows SNS through the thermistor within a
 # microsecond, so it moves with it.
 SNS_NODES = re.compile(r"^(sns|sw)$")
@@ -151,7 +161,7 @@ class Runner:
         if self.session is None:
             self.session = open_session(self.folder / "ngspice.log")
 
-    def simulate(self, initial, periods, margin, tail=4 * LEAD):
+    def simulate(self, initial, periods, margin=MARGIN, tail=LEAD):
         self.count += 1
         record = run_deck(self.session, self.board, self.folder / f"run{self.count}.sp", self.netlist, initial,
                           periods, margin, self.period, self.straddle, tail)
@@ -170,7 +180,7 @@ class Runner:
         initials = [self.shifted(np.asarray(target, dtype=float)) for target in targets]
         first = self.count + 1
         self.count += len(targets)
-        jobs = [(self.board, self.folder / f"run{first + index}.sp", self.netlist, initial, periods, 1.15,
+        jobs = [(self.board, self.folder / f"run{first + index}.sp", self.netlist, initial, periods, MARGIN,
                  self.period, self.straddle) for index, initial in enumerate(initials)]
         context = multiprocessing.get_context("spawn")
         with concurrent.futures.ProcessPoolExecutor(max_workers=workers(len(jobs) - 1, spare=1), mp_context=context) as pool:
@@ -204,13 +214,13 @@ class Runner:
         vdd = self.board.vdd
         initial = {"sns": vdd / 2 * scale, "sw": vdd / 2 * scale, "xdut.triv": vdd / 4 - 0.1}
         initial |= dict.fromkeys(INTEGRATOR_START, (vdd / 4 + duty * vdd / 2) * scale)
-        record = self.simulate(initial, periods, margin=1.6)
+        record = self.simulate(initial, periods, margin=FIRST_MARGIN)
         least, most = centring
         for count in range(most):
             low, high = record.levels
             target = np.array([record.state["xdut.va"], low + duty * (high - low)]) * scale
             previous = record.state
-            record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods, 1.15)
+            record = self.simulate(moved(previous, target - self.slow(previous), simple_slope(previous)), periods)
             change, node = max((abs(record.state[name] - previous[name]), name) for name in previous
                                if QUIET_NODES.match(name))
             print(f"* {self.folder.name} centring run {self.count}: largest change of a fast node {change * 1e6:.1f} uV "
@@ -252,7 +262,7 @@ class Runner:
 
     def __call__(self, target, periods):
         target = np.asarray(target, dtype=float)
-        record = self.simulate(self.shifted(target), periods, margin=1.15)
+        record = self.simulate(self.shifted(target), periods)
         return self._announce(self.count, target, record, periods)
 
 
@@ -277,7 +287,7 @@ def open_session(log):
     return session
 
 
-def run_deck(session, board, path, netlist, initial, periods, margin, period, straddle, tail=4 * LEAD):
+def run_deck(session, board, path, netlist, initial, periods, margin, period, straddle, tail=LEAD):
     """One run from a full set of node voltages: its duty over whole periods and its state at the last section."""
     stop = LEAD + periods * period * margin + tail
     path.write_text(deck(board, initial, stop, netlist))

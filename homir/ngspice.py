@@ -18,6 +18,11 @@ _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"Too (few|many) parameters for subcircuit")
 
 
+def error_lines(text):
+    """The lines of an ngspice log that void its run."""
+    return [line for line in text.splitlines() if _ERROR.search(line)]
+
+
 class _VectorInfo(ctypes.Structure):
     _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
                 ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]

@@ -102,6 +102,11 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The pre-roll's runs now take three periods each in place of four, the first from the operating point with its margin of 1.6.
 - On 2 cores the sign-off runs two benches at once, and with every finite-difference run and ripple window in a process of its own up to twelve simulations shared the two cores. The settled bench then took 31.6 CPU-minutes at tt and 37.7 at ss_cold, against 27.4 at tt with the machine loaded to about eight. The process pools now hold no more workers than the cores that the run may use.
 - The settled bench at ff_hot took 6.1 CPU-minutes on an otherwise idle machine (commit af3ca89) and 11.2 in the whole run of commit 4cca4f1 on six cores, with the same duty ratio. The CPU minutes in the README's time table are those of a full machine.
+- The whole run of commit 4cca4f1 took 40.5 minutes on six cores and the run of 45f9a3e 115.2 minutes on two, against 30 and 100. On two cores the benches took about 231 CPU-minutes: supply 96, settled 80 (of which the ten ripple windows about 46), start-up 20 and the block benches 35. Each search run simulated 15 % more than its periods and four times LEAD after them. The periods of one search's runs differ by far less than that, so a run now takes 3 % and one LEAD more, and only a pre-roll's first run, whose period is not yet known, keeps its 1.6. The settled bench at tt then gave the same duties in every search run and window, and the same ripple shifts, to every printed digit, in 27.8 CPU-minutes against 30.0 in the whole run of 4cca4f1. With a five-period window as well, the supply bench at tt took 18.9 CPU-minutes with about ten simulations on the eight cores, against 24.8 in that run.
+- The supply searches now take four-period runs and a four-period window, whose drift through the probed Jacobian is checked as well, in place of five-period runs and a ten-period window. At ss_cold the change read 0.0114 % with five-period runs and that window and 0.0172 % with four-period runs, both far inside the search's 0.05 % stop, and cost 21.1 and 19.5 CPU-minutes. The settled bench's coarse search takes four-period runs too, and keeps its ten-period window, from which converts and power are read.
+- The start-up run now merges the drawn cells' fingers as the settled-loop runs do, and so is a command bench that writes its deck around benches/startup.sp. It ends at the first check at which the last ten periods read within 5 % of the aim and nearer it than the ten before, which at tt is 14 ms (duty ratio 1.0456) in place of 16 ms, where both windows had to read within 5 %. The board's 10 nF at SNS sets that last approach, about 2.5 ms at 50 kOhm. It took 14.6 CPU-minutes with about ten simulations on the eight cores, against 35.4 minutes of wall time in the whole run of 4cca4f1.
+- KLU was tried on the block benches. The twg and comp benches had each run 13 CPU-minutes at tt without ending, against about 1.6 and 1 minutes without it, and were stopped. twg_supply took 28 % less CPU but its low-supply period came out 0.12 % longer, which moved the row from 0.7202 % to 0.8430 % at tt, and divider_ripple was no faster. The block benches keep ngspice's own solver.
+- A ripple window was profiled at tt from the state of the whole run of 4cca4f1, run alone by hand without the sign-off's start-up file: 51359 time points and 193 CPU-seconds for a phase, 8398 points and 47 seconds for the quiet window. Each ripple edge costs about 48 points: after the ramp's corner the step falls to about 3 ps and then grows by 1.3 to 2 times a step. A 0.5 us step limit gave the phase window the same points. A truncation tolerance of 4 took 16 % fewer points and 11 % less CPU and moved that phase's shift from -0.0131 % to -0.0111 %, and reltol 2e-4 moved it to -0.0033 %. The windows keep the settled-loop tolerances.
 
 ## Layout
 
