@@ -167,7 +167,15 @@ def sw_capacitance(vdd):
     print(f"duty_change_pct_per_pf = {change * 100 / 12:.6f}")
 
 
+# The searches and windows yield to the sign-off's other runs. The start-up run is the
+# longest single simulation, and while more than twenty search runs and windows shared six
+# cores it kept about 57 % of one, so it ended the whole run (commit 96fa06c). The
+# processes that the searches start inherit this.
+NICE = 5
+
+
 def main():
+    os.nice(NICE)
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("settled", "settling", "supply", "sw_capacitance"))
     bench = parser.parse_args().bench

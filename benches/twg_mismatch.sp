@@ -6,7 +6,12 @@ homir_twg up and down slopes, frequency and levels in one mismatch sample
 
 * PARAMETERS
 .param vdd=1.8
-.param tstop=2m
+* The slopes and the turns are set within the first periods. Two samples (ss_cold and
+* ff_hot, commit 96fa06c) read the same slope mismatch at 1.2 ms as at 2 ms within
+* 0.0005 points and the same shortest half period within 0.2 us, at 38 % less CPU. The
+* frequency, which no row reads from this bench, was 0.17 % lower at ss_cold, where the
+* diode divider's taps are still settling.
+.param tstop=1.2m
 .csparam vdd={vdd}
 .csparam tstop={tstop}
 

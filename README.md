@@ -268,7 +268,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 The configurations are `signoff/homir.toml` (kind models, with every row of the specification and our own rows) and one configuration of kind analog for each drawn cell (`homir_arms`, `homir_pair`, `homir_switch`), which checks its DRC, LVS and extraction and holds one row on that cell alone.
 
-The settled-loop benches (settled, supply, and settling and sw-capacitance outside CI) do not wait for the loop, whose slow mode has a time constant near 15 ms at 200 kOhm. They find its periodic steady state by Newton shooting on SNS and VCTRL (`homir/settle.py`, driven through ngspice's shared library by `homir/loop.py`). Each run starts from a full set of node voltages at a section 10 us before a top turn, with every node moved along the slow manifold fitted to earlier sections. A pre-roll first brings the references, the taps and the bias to rest, and with them the amplifier's inner nodes, with VCTRL placed where it slices the measured triangle at the nominal duty. It takes at least four runs before the fine stop and two before the others. The search's first three runs, the finite differences, run side by side, each in a process of its own, as far as the cores that the run may use allow. Each bench stops where its row needs it. The settling check and the SW-capacitance run stop when an update moves the duty by less than 0.005 % and a following ten-period window agrees within 0.01 %, and the window's own drift must call for less than 0.01 % as well. The supply bench, whose row holds a change of two settled duties to 0.3 %, stops at 0.05 % with four-period search runs and a four-period window, whose own drift is checked as well. The settled bench only needs a function window, a current, and ripple windows compared from one state, so it stops at 0.1 % with four-period search runs and takes its duty and current over a ten-period window. It settles the loop once at each corner and measures the window's duty and supply current from its own state, and at tt and ss_cold, where the ripple row is judged, it runs a quiet window and four ripple phases from that state side by side. No bench reads a state or a figure that another bench wrote. A search takes at most twelve runs after its pre-roll and fails when it does not converge. Each search run simulates 3 % and 10 us more than its periods at the last run's period, and a pre-roll's first run 60 % more. The start-up bench ends its run at the first check from 8 ms on, once a millisecond, at which the last ten periods read within 5 % of the ideal duty and nearer it than the ten before them, and at 20 ms at the latest.
+The settled-loop benches (settled, supply, and settling and sw-capacitance outside CI) do not wait for the loop, whose slow mode has a time constant near 15 ms at 200 kOhm. They find its periodic steady state by Newton shooting on SNS and VCTRL (`homir/settle.py`, driven through ngspice's shared library by `homir/loop.py`). Each run starts from a full set of node voltages at a section 10 us before a top turn, with every node moved along the slow manifold fitted to earlier sections. A pre-roll first brings the references, the taps and the bias to rest, and with them the amplifier's inner nodes, with VCTRL placed where it slices the measured triangle at the nominal duty. It takes at least four runs before the fine stop and two before the others. The search's first three runs, the finite differences, run side by side, each in a process of its own, as far as the cores that the run may use allow, and the settled-loop benches run at nice 5, so that the start-up run, the longest single simulation, and the decks keep their cores on a full machine. Each bench stops where its row needs it. The settling check and the SW-capacitance run stop when an update moves the duty by less than 0.005 % and a following ten-period window agrees within 0.01 %, and the window's own drift must call for less than 0.01 % as well. The supply bench, whose row holds a change of two settled duties to 0.3 %, stops at 0.05 % with four-period search runs and a four-period window, whose own drift is checked as well. The settled bench only needs a function window, a current, and ripple windows compared from one state, so it stops at 0.1 % with four-period search runs and takes its duty and current over a ten-period window. It settles the loop once at each corner and measures the window's duty and supply current from its own state, and at tt and ss_cold, where the ripple row is judged, it runs a quiet window and four ripple phases from that state side by side. No bench reads a state or a figure that another bench wrote. A search takes at most twelve runs after its pre-roll and fails when it does not converge. Each search run simulates 3 % and 10 us more than its periods at the last run's period, and a pre-roll's first run 60 % more. The start-up bench ends its run at the first check from 8 ms on, once a millisecond, at which the last ten periods read within 5 % of the ideal duty and nearer it than the ten before them, and at 20 ms at the latest.
 
 Every run uses Gear integration and a gmin of 1e-15 S. The settled-loop benches and the start-up bench keep the sign-off's reltol of 1e-4, set trtol to 2 and chgtol to 1e-15 C and use the KLU solver, the settled-loop runs and the start-up run with a 0.5 us step limit; the triangle generator's own benches set chgtol to 1e-17 C. The settled-loop decks and the start-up deck merge the drawn cells' parallel fingers of one size into one instance, which gives the same currents and charges at a quarter less cost. The reasons, with the profile of the search's cost, are in `doc/notes.md`.
 

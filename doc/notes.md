@@ -105,6 +105,10 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The whole run of commit 4cca4f1 took 40.5 minutes on six cores and the run of 45f9a3e 115.2 minutes on two, against 30 and 100. On two cores the benches took about 231 CPU-minutes: supply 96, settled 80 (of which the ten ripple windows about 46), start-up 20 and the block benches 35. Each search run simulated 15 % more than its periods and four times LEAD after them. The periods of one search's runs differ by far less than that, so a run now takes 3 % and one LEAD more, and only a pre-roll's first run, whose period is not yet known, keeps its 1.6. The settled bench at tt then gave the same duties in every search run and window, and the same ripple shifts, to every printed digit, in 27.8 CPU-minutes against 30.0 in the whole run of 4cca4f1. With a five-period window as well, the supply bench at tt took 18.9 CPU-minutes with about ten simulations on the eight cores, against 24.8 in that run.
 - The supply searches now take four-period runs and a four-period window, whose drift through the probed Jacobian is checked as well, in place of five-period runs and a ten-period window. At ss_cold the change read 0.0114 % with five-period runs and that window and 0.0172 % with four-period runs, both far inside the search's 0.05 % stop, and cost 21.1 and 19.5 CPU-minutes. The settled bench's coarse search takes four-period runs too, and keeps its ten-period window, from which converts and power are read.
 - The start-up run now merges the drawn cells' fingers as the settled-loop runs do, and so is a command bench that writes its deck around benches/startup.sp. It ends at the first check at which the last ten periods read within 5 % of the aim and nearer it than the ten before, which at tt is 14 ms (duty ratio 1.0456) in place of 16 ms, where both windows had to read within 5 %. The board's 10 nF at SNS sets that last approach, about 2.5 ms at 50 kOhm. It took 14.6 CPU-minutes with about ten simulations on the eight cores, against 35.4 minutes of wall time in the whole run of 4cca4f1.
+- A pre-roll that ends after its first centring run once the references rest (one run fewer for the coarse and supply stops) was tried at commit 96fa06c. Every supply search then took six runs in place of three or four, with 21.1 CPU-minutes at tt against 19.0, and the change at tt read 0.0152 % against 0.0555 %. The settled bench at ff_hot took six runs and read a duty ratio of 0.99956 against 1.00135. The amplifier's inner nodes, left 4 % of their start in place of 1 %, drift through the search's runs, so the least count stays at two.
+- The supply bench was tried with the high-supply search taking the low one's finite-difference Jacobian and making only its run from the start before its Newton updates. At tt it read 0.0593 % in 12.9 CPU-minutes. At ff_hot, where the map's slow multiplier is 0.965 and so the slow column of G is only -0.035, the borrowed Jacobian's error along that mode let the stop rule and the window's drift check both pass after one run, and the change read 0.1727 % against 0.0340 % with its own finite differences. A search's stop rests on its own Jacobian, so each search keeps its finite differences.
+- The start-up run kept about 57 % of a core in the whole run of commit 96fa06c on six cores (16.4 CPU-minutes in 28.9 minutes), with more than twenty search runs and windows sharing the machine, and it ended the sign-off's run. The settled-loop benches now run at nice 5, so that the start-up run and the decks keep their cores.
+- The twg_mismatch samples now run 1.2 ms in place of 2 ms. Two samples read the same slope mismatch within 0.0005 points and the same shortest half period within 0.2 us, at 38 % less CPU.
 - KLU was tried on the block benches. The twg and comp benches had each run 13 CPU-minutes at tt without ending, against about 1.6 and 1 minutes without it, and were stopped. twg_supply took 28 % less CPU but its low-supply period came out 0.12 % longer, which moved the row from 0.7202 % to 0.8430 % at tt, and divider_ripple was no faster. The block benches keep ngspice's own solver.
 - A ripple window was profiled at tt from the state of the whole run of 4cca4f1, run alone by hand without the sign-off's start-up file: 51359 time points and 193 CPU-seconds for a phase, 8398 points and 47 seconds for the quiet window. Each ripple edge costs about 48 points: after the ramp's corner the step falls to about 3 ps and then grows by 1.3 to 2 times a step. A 0.5 us step limit gave the phase window the same points. A truncation tolerance of 4 took 16 % fewer points and 11 % less CPU and moved that phase's shift from -0.0131 % to -0.0111 %, and reltol 2e-4 moved it to -0.0033 %. The windows keep the settled-loop tolerances.
 
