@@ -254,13 +254,16 @@ covers a case is not built yet, the row says so and the case is listed in
      - The precharge in the top and benches that stand alone cost CI time that was
        not measured.
      - misleading figure
-     - The cost of a settled period was measured with the precharge in the top, the
-       search's finite-difference runs run side by side, the supply bench stops at
-       0.02 %, and the start-up run ends once its duty is within 5 % of its aim.
-     - The README's bench times from the final run. Not met yet: the run of commit
-       4cca4f1 took 40.5 minutes on six cores and about 245 CPU-minutes, and the run of
-       commit 45f9a3e on two cores took 115.2 minutes, so the case stays open in
-       ``signoff/pending`` (ci_time).
+     - The cost of a settled period was measured with the precharge in the top. The
+       search's finite-difference runs run side by side, each run simulates 3 % past
+       its periods, the supply and coarse searches take four-period runs and the
+       supply search a four-period window, the start-up run merges the drawn cells'
+       fingers and ends once its last ten periods read within 5 % of the aim and
+       still closing, the settled-loop benches run at nice 5, and the triangle's
+       mismatch samples end at 1.2 ms.
+     - The README's bench times from the final run: commit 5072f98 took 85.4 minutes
+       on two cores beside a run on the other six, 35.5 minutes on those six, and
+       20.7 minutes on all eight alone.
    * - G8
      - The precharge gate held off in the top stood from SW to ground with 1 V across
        it and drew charge from SW at 105 C, about -0.14 % of reading after trim.
@@ -286,7 +289,9 @@ covers a case is not built yet, the row says so and the case is listed in
      - With the precharge in the top the whole run was estimated at 260 CPU-minutes.
      - misleading figure
      - As G7, and the whole-loop decks run on KLU at a 0.5 us step limit.
-     - The README's bench times from the final run. Not met yet, as G7.
+     - The README's bench times from the final run: about 167 CPU-minutes on two
+       cores (85.4 minutes) and about 203 on six, the decks counted at their wall
+       time.
    * - Q4
      - At 50 kOhm the whole-change row reads the ramp term and the residual together,
        so it misses whatever the buffer does, and the fault reads like a working buffer.

@@ -33,7 +33,7 @@ The error amplifier integrates SNS against the ratio node VA. Its output VCTRL i
 
 Each cell is one hand-written subcircuit in `spice/`. The leaf cells (homir_bias, homir_arms, homir_vafilter, homir_switch, homir_driver, homir_prebuf, homir_pair, homir_comp, homir_divider) are listed in the sign-off configuration, and the benches include their parents (homir_amp, homir_twg and the top, homir).
 
-Each time the switch opens, the SW pin's 3 to 15 pF of pin and cable capacitance must charge to V(SNS). Through the thermistor alone that would take 0.25 % of reading per pF from SNS, and trim removes it only for the wiring present at trim. The driver therefore closes a precharge gate from VPRE onto SW a gate delay after the switch opens (0.4 to 0.8 ns over the corners) and opens it again about 1 us later (0.8 to 1.3 us), as the precharge bench measured them on the schematic at tt, ss_cold and ff_hot in the run of commit 4cca4f1 named below. VPRE comes from homir_prebuf, a buffer of SNS that is boosted only around that pulse. The gap acts as on-time, about 2.5 Ohm per ns at 5 kHz. After the gate opens, SW still follows the SNS ramp through the thermistor for the rest of the off-time, which takes (1 - D) C_SW / C_L of the reading (0.009 % per pF at 50 kOhm). That term does not drift with temperature or supply and is left to the model.
+Each time the switch opens, the SW pin's 3 to 15 pF of pin and cable capacitance must charge to V(SNS). Through the thermistor alone that would take 0.25 % of reading per pF from SNS, and trim removes it only for the wiring present at trim. The driver therefore closes a precharge gate from VPRE onto SW a gate delay after the switch opens (0.4 to 0.8 ns over the corners) and opens it again about 1 us later (0.8 to 1.3 us), as the precharge bench measured them on the schematic at tt, ss_cold and ff_hot in the run of commit 5072f98 named below. VPRE comes from homir_prebuf, a buffer of SNS that is boosted only around that pulse. The gap acts as on-time, about 2.5 Ohm per ns at 5 kHz. After the gate opens, SW still follows the SNS ramp through the thermistor for the rest of the off-time, which takes (1 - D) C_SW / C_L of the reading (0.009 % per pF at 50 kOhm). That term does not drift with temperature or supply and is left to the model.
 
 ## Results
 
@@ -48,29 +48,29 @@ The drawn cells' own configurations each ended in SIGNOFF PASS in the same run: 
 | homir_switch | on-resistance near 0.1 V | <= 60 Ohm | 27.8 to 34.6 Ohm | 286.5 um2 | 92.2 fF |
 | homir_switch | on-resistance drift from 27 C | <= 10 Ohm | 0 to 8.8 Ohm | | |
 
-These are from the same run as the table further down (commit 4cca4f1), and each row is simulated on its cell's extraction (the sign-off's label: layout). The pair's 0.55 pF of n-well from BODY to VSS lands on the amplifier's tail node. The whole IP is estimated at about 0.35 mm2: its netlist holds 0.188 mm2 of MIM plates, 0.036 mm2 of resistor bodies and 0.013 mm2 of gate area, and the drawn cells take about twice their devices' area.
+These are from the same run as the table further down (commit 5072f98), and each row is simulated on its cell's extraction (the sign-off's label: layout). The pair's 0.55 pF of n-well from BODY to VSS lands on the amplifier's tail node. The whole IP is estimated at about 0.35 mm2: its netlist holds 0.188 mm2 of MIM plates, 0.036 mm2 of resistor bodies and 0.013 mm2 of gate area, and the drawn cells take about twice their devices' area.
 
 ![Loop gain and phase margin](doc/loop_margin.png)
 
 The plot is made by `doc/plots.py` from the loop bench's AC data at tt, and the table below by `doc/results.py` from `spec/values.csv` of the run it names. Every row of the readout on transistors is met at each of its corners, with the precharge in the top and the diode divider. The precharge rows precharge_per_pf and precharge_ramp_lag miss by design with the short gate, as `signoff/pending` explains, while the buffer's own residual (precharge_residual) is met at every corner and in every mismatch sample.
 
-The wall time of a bench runs from its netlist to the last file it wrote. The settled-loop benches print their own CPU minutes, their searches and windows in other processes included. The sign-off records no CPU time for a deck, so a deck's CPU column repeats its wall time, which overstates it while more simulations than cores share the machine.
+The wall time of a bench runs from its netlist to the last file it wrote. The settled-loop benches and the start-up bench print their own CPU minutes, their searches and windows in other processes included. The sign-off records no CPU time for a deck, so a deck's CPU column repeats its wall time, which overstates it while more simulations than cores share the machine.
 
-The whole run took 2430 s (40.5 minutes) on six cores beside a run on the other two, and its benches took about 245 CPU-minutes by the table (decks counted at their wall time). The settled benches took 77 of them, the supply bench 87 and the start-up run 35 (16 ms of circuit time). The same run on the other two cores (`taskset -c 0,1`, commit 45f9a3e, which differs only in the pool sizes, the pre-roll's run length and the figures listed as printed) took 6912 s (115.2 minutes) and ended in SIGNOFF OPEN with the same rows met. Both miss the 30 minutes on 8 cores and the 100 minutes on 2 cores that CI must keep, and the miss is listed in `signoff/pending` (ci_time).
+The whole run took 2128 s (35.5 minutes) on six cores (`taskset -c 2-7`) beside the 2-core run below, and its benches took about 203 CPU-minutes by the table, the decks counted at their wall time (40 minutes in all). The settled bench took 81 of them, the supply bench 66 and the start-up run 16 (14 ms of circuit time). Six cores give about 213 CPU-minutes in that time, so there the run is bound by their throughput. The same commit on the other two cores (`taskset -c 0,1`) took 5124 s (85.4 minutes) and about 167 CPU-minutes: the settled bench 74, the supply bench 53, the start-up run 11 and the decks 29 at their wall time. On all eight cores alone (`taskset -c 0-7`, once the other two runs had ended) it took 1242 s (20.7 minutes). Each of the three ended in SIGNOFF OPEN with the same rows met. CI must keep within 30 minutes on 8 cores and 100 minutes on 2.
 
 <!-- results: generated by doc/results.py, do not edit by hand -->
-From `bash .ci/run on a clean clone at commit 4cca4f1 with an empty HOME, on 6 of the 8 cores (taskset -c 2-7) beside a 2-core run of commit 45f9a3e on the other two, 2430 s; signoff run signoff/homir.toml ended in SIGNOFF OPEN and the drawn cells' configurations in SIGNOFF PASS`.
+From `bash .ci/run on a clean clone at commit 5072f98 with an empty HOME, on 6 of the 8 cores (taskset -c 2-7) beside a 2-core run of the same commit on the other two, 2128 s; signoff run signoff/homir.toml ended in SIGNOFF OPEN and the drawn cells' configurations in SIGNOFF PASS`.
 
 | Row | Limit | Corner | Value | Netlist | Status |
 |---|---|---|---|---|---|
 | error_after_trim | <= 0.5 % | | | | open: the error model and the two-point trim procedure are not built yet |
 | error_after_trim_mismatch | <= 0.5 % | | | | open: the error model and its eight mismatch samples at the temperature extremes are not built yet |
 | error_after_trim_stretch | <= 0.25 % | | | | open: not measured |
-| supply_ripple | <= 0.2 % | ss_cold | 0.02161 % | extracted core | met |
-| supply_ripple | <= 0.2 % | tt | 0.01809 % | extracted core | met |
-| supply_change | <= 0.3 % | ff_hot | 0.03505 % | extracted core | met |
-| supply_change | <= 0.3 % | ss_cold | 0.01085 % | extracted core | met |
-| supply_change | <= 0.3 % | tt | 0.04955 % | extracted core | met |
+| supply_ripple | <= 0.2 % | ss_cold | 0.01856 % | extracted core | met |
+| supply_ripple | <= 0.2 % | tt | 0.01783 % | extracted core | met |
+| supply_change | <= 0.3 % | ff_hot | 0.034 % | extracted core | met |
+| supply_change | <= 0.3 % | ss_cold | 0.01719 % | extracted core | met |
+| supply_change | <= 0.3 % | tt | 0.05546 % | extracted core | met |
 | code_noise | <= 150 Ohm | | | | open: the noise model that integrates the .noise spectra through the loop is not built yet |
 | code_noise_stretch | <= 60 Ohm | | | | open: not measured |
 | phase_margin | >= 45 deg | ff_hot | 60.2 deg | schematic | met |
@@ -80,7 +80,7 @@ From `bash .ci/run on a clean clone at commit 4cca4f1 with an empty HOME, on 6 o
 | oscillator_startup | >= 4 | ss_cold | 7  | schematic | met |
 | oscillator_startup | >= 4 | tt | 9  | schematic | met |
 | power | <= 40 uW | tt | 11.31 uW | extracted core | met |
-| converts_from_powerup | >= 0.9 and <= 1.1 | tt | 1.008  | extracted core | met |
+| converts_from_powerup | >= 0.9 and <= 1.1 | tt | 1.046  | extracted core | met |
 | converts | >= 0.9 and <= 1.1 | ff_hot | 1.001  | extracted core | met |
 | converts | >= 0.9 and <= 1.1 | ss_cold | 1.001  | extracted core | met |
 | converts | >= 0.9 and <= 1.1 | tt | 1  | extracted core | met |
@@ -142,7 +142,7 @@ From `bash .ci/run on a clean clone at commit 4cca4f1 with an empty HOME, on 6 o
 | twg_slope_mismatch | <= 2 % | ff_hot | 1.325 % | schematic | met |
 | twg_slope_mismatch | <= 2 % | ss_cold | 1.2 % | schematic | met |
 | twg_turns | >= 20 us | ff_hot | 80.76 us | schematic | met |
-| twg_turns | >= 20 us | ss_cold | 116.7 us | schematic | met |
+| twg_turns | >= 20 us | ss_cold | 116.4 us | schematic | met |
 | divider_settling | <= 5 mV | ff_hot | 0.002692 mV | schematic | met |
 | divider_settling | <= 5 mV | ss_cold | 0.8555 mV | schematic | met |
 | divider_settling | <= 5 mV | tt | 0.0009803 mV | schematic | met |
@@ -186,12 +186,12 @@ Time of each bench run, with every ngspice run on one thread and the sign-off ru
 | arms_ratio | ss_cold_sample_6 | 0.0 | 0.0 |
 | arms_ratio | ss_cold_sample_7 | 0.0 | 0.0 |
 | arms_ratio | ss_cold_sample_8 | 0.0 | 0.0 |
-| comp | ff_hot | 0.7 | 0.7 |
-| comp | ss_cold | 0.9 | 0.9 |
-| comp | tt | 0.9 | 0.9 |
-| divider_ripple | ff_hot | 1.8 | 1.8 |
-| divider_ripple | ss_cold | 1.7 | 1.7 |
-| divider_ripple | tt | 1.7 | 1.7 |
+| comp | ff_hot | 0.5 | 0.5 |
+| comp | ss_cold | 0.5 | 0.5 |
+| comp | tt | 0.6 | 0.6 |
+| divider_ripple | ff_hot | 2.2 | 2.2 |
+| divider_ripple | ss_cold | 2.0 | 2.0 |
+| divider_ripple | tt | 2.1 | 2.1 |
 | loop | ff_hot | 0.0 | 0.0 |
 | loop | ss_cold | 0.0 | 0.0 |
 | loop | tt | 0.0 | 0.0 |
@@ -199,56 +199,56 @@ Time of each bench run, with every ngspice run on one thread and the sign-off ru
 | prebuf_ac | ss_cold | 0.1 | 0.1 |
 | prebuf_ac | tt | 0.1 | 0.1 |
 | precharge | ff_hot | 0.3 | 0.3 |
-| precharge | ff_hot_sample_1 | 0.2 | 0.2 |
-| precharge | ff_hot_sample_2 | 0.2 | 0.2 |
-| precharge | ff_hot_sample_3 | 0.2 | 0.2 |
-| precharge | ff_hot_sample_4 | 0.2 | 0.2 |
-| precharge | ff_hot_sample_5 | 0.2 | 0.2 |
-| precharge | ff_hot_sample_6 | 0.2 | 0.2 |
+| precharge | ff_hot_sample_1 | 0.3 | 0.3 |
+| precharge | ff_hot_sample_2 | 0.3 | 0.3 |
+| precharge | ff_hot_sample_3 | 0.3 | 0.3 |
+| precharge | ff_hot_sample_4 | 0.3 | 0.3 |
+| precharge | ff_hot_sample_5 | 0.3 | 0.3 |
+| precharge | ff_hot_sample_6 | 0.3 | 0.3 |
 | precharge | ff_hot_sample_7 | 0.3 | 0.3 |
 | precharge | ff_hot_sample_8 | 0.3 | 0.3 |
 | precharge | ss_cold | 0.3 | 0.3 |
-| precharge | ss_cold_sample_1 | 0.3 | 0.3 |
-| precharge | ss_cold_sample_2 | 0.3 | 0.3 |
+| precharge | ss_cold_sample_1 | 0.4 | 0.4 |
+| precharge | ss_cold_sample_2 | 0.4 | 0.4 |
 | precharge | ss_cold_sample_3 | 0.3 | 0.3 |
-| precharge | ss_cold_sample_4 | 0.3 | 0.3 |
-| precharge | ss_cold_sample_5 | 0.2 | 0.2 |
-| precharge | ss_cold_sample_6 | 0.2 | 0.2 |
+| precharge | ss_cold_sample_4 | 0.4 | 0.4 |
+| precharge | ss_cold_sample_5 | 0.3 | 0.3 |
+| precharge | ss_cold_sample_6 | 0.3 | 0.3 |
 | precharge | ss_cold_sample_7 | 0.3 | 0.3 |
-| precharge | ss_cold_sample_8 | 0.2 | 0.2 |
-| precharge | tt | 0.3 | 0.3 |
-| settled | ff_hot | 14.2 | 11.2 |
-| settled | ss_cold | 30.7 | 35.8 |
-| settled | tt | 26.7 | 30.0 |
-| startup | tt | 35.4 | 35.4 |
-| supply | ff_hot | 29.1 | 33.5 |
-| supply | ss_cold | 24.4 | 28.9 |
-| supply | tt | 19.0 | 24.8 |
-| twg | ff_hot | 1.1 | 1.1 |
-| twg | ss_cold | 1.2 | 1.2 |
-| twg | tt | 1.6 | 1.6 |
-| twg_mismatch | ff_hot_sample_1 | 0.7 | 0.7 |
-| twg_mismatch | ff_hot_sample_2 | 0.8 | 0.8 |
-| twg_mismatch | ff_hot_sample_3 | 0.8 | 0.8 |
-| twg_mismatch | ff_hot_sample_4 | 0.8 | 0.8 |
-| twg_mismatch | ff_hot_sample_5 | 0.8 | 0.8 |
-| twg_mismatch | ff_hot_sample_6 | 0.8 | 0.8 |
-| twg_mismatch | ff_hot_sample_7 | 0.8 | 0.8 |
-| twg_mismatch | ff_hot_sample_8 | 0.8 | 0.8 |
-| twg_mismatch | ss_cold_sample_1 | 0.6 | 0.6 |
-| twg_mismatch | ss_cold_sample_2 | 0.6 | 0.6 |
+| precharge | ss_cold_sample_8 | 0.4 | 0.4 |
+| precharge | tt | 0.4 | 0.4 |
+| settled | ff_hot | 19.2 | 11.2 |
+| settled | ss_cold | 33.9 | 37.1 |
+| settled | tt | 32.8 | 33.1 |
+| startup | tt | 17.7 | 15.9 |
+| supply | ff_hot | 24.0 | 25.7 |
+| supply | ss_cold | 16.3 | 21.1 |
+| supply | tt | 15.3 | 18.7 |
+| twg | ff_hot | 0.9 | 0.9 |
+| twg | ss_cold | 0.8 | 0.8 |
+| twg | tt | 0.8 | 0.8 |
+| twg_mismatch | ff_hot_sample_1 | 0.6 | 0.6 |
+| twg_mismatch | ff_hot_sample_2 | 0.4 | 0.4 |
+| twg_mismatch | ff_hot_sample_3 | 0.5 | 0.5 |
+| twg_mismatch | ff_hot_sample_4 | 0.5 | 0.5 |
+| twg_mismatch | ff_hot_sample_5 | 0.5 | 0.5 |
+| twg_mismatch | ff_hot_sample_6 | 0.5 | 0.5 |
+| twg_mismatch | ff_hot_sample_7 | 0.5 | 0.5 |
+| twg_mismatch | ff_hot_sample_8 | 0.5 | 0.5 |
+| twg_mismatch | ss_cold_sample_1 | 0.5 | 0.5 |
+| twg_mismatch | ss_cold_sample_2 | 0.5 | 0.5 |
 | twg_mismatch | ss_cold_sample_3 | 0.5 | 0.5 |
-| twg_mismatch | ss_cold_sample_4 | 0.7 | 0.7 |
-| twg_mismatch | ss_cold_sample_5 | 0.5 | 0.5 |
-| twg_mismatch | ss_cold_sample_6 | 0.6 | 0.6 |
-| twg_mismatch | ss_cold_sample_7 | 0.5 | 0.5 |
-| twg_mismatch | ss_cold_sample_8 | 0.6 | 0.6 |
-| twg_ref_ac | ff_hot | 0.1 | 0.1 |
-| twg_ref_ac | ss_cold | 0.1 | 0.1 |
-| twg_ref_ac | tt | 0.1 | 0.1 |
-| twg_supply | ff_hot | 5.6 | 5.6 |
-| twg_supply | ss_cold | 5.8 | 5.8 |
-| twg_supply | tt | 6.5 | 6.5 |
+| twg_mismatch | ss_cold_sample_4 | 0.5 | 0.5 |
+| twg_mismatch | ss_cold_sample_5 | 0.4 | 0.4 |
+| twg_mismatch | ss_cold_sample_6 | 0.4 | 0.4 |
+| twg_mismatch | ss_cold_sample_7 | 0.4 | 0.4 |
+| twg_mismatch | ss_cold_sample_8 | 0.4 | 0.4 |
+| twg_ref_ac | ff_hot | 0.2 | 0.2 |
+| twg_ref_ac | ss_cold | 0.2 | 0.2 |
+| twg_ref_ac | tt | 0.2 | 0.2 |
+| twg_supply | ff_hot | 6.4 | 6.4 |
+| twg_supply | ss_cold | 3.5 | 3.5 |
+| twg_supply | tt | 4.4 | 4.4 |
 <!-- end of results -->
 
 ## Running it

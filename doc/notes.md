@@ -106,6 +106,8 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The supply searches now take four-period runs and a four-period window, whose drift through the probed Jacobian is checked as well, in place of five-period runs and a ten-period window. At ss_cold the change read 0.0114 % with five-period runs and that window and 0.0172 % with four-period runs, both far inside the search's 0.05 % stop, and cost 21.1 and 19.5 CPU-minutes. The settled bench's coarse search takes four-period runs too, and keeps its ten-period window, from which converts and power are read.
 - The start-up run now merges the drawn cells' fingers as the settled-loop runs do, and so is a command bench that writes its deck around benches/startup.sp. It ends at the first check at which the last ten periods read within 5 % of the aim and nearer it than the ten before, which at tt is 14 ms (duty ratio 1.0456) in place of 16 ms, where both windows had to read within 5 %. The board's 10 nF at SNS sets that last approach, about 2.5 ms at 50 kOhm. It took 14.6 CPU-minutes with about ten simulations on the eight cores, against 35.4 minutes of wall time in the whole run of 4cca4f1.
 - A pre-roll that ends after its first centring run once the references rest (one run fewer for the coarse and supply stops) was tried at commit 96fa06c. Every supply search then took six runs in place of three or four, with 21.1 CPU-minutes at tt against 19.0, and the change at tt read 0.0152 % against 0.0555 %. The settled bench at ff_hot took six runs and read a duty ratio of 0.99956 against 1.00135. The amplifier's inner nodes, left 4 % of their start in place of 1 %, drift through the search's runs, so the least count stays at two.
+- The whole run of commit 96fa06c, with the tighter margins, the four-period searches and the start-up run on merged fingers, took 5772 s (96.2 minutes) on two cores (taskset -c 0,1) beside other work, against 115.2 before, and 2151 s (35.9 minutes) on six beside it. On two cores the supply bench took 62.0 CPU-minutes (96.1 before), the settled bench 73.7 (80.4), the start-up run 12.6 (19.8 minutes of wall time before).
+- With the settled-loop benches at nice 5 and the shorter mismatch samples (commit 5072f98), the start-up run ended after 1063 s of wall time for 15.9 CPU-minutes on six cores beside a 2-core run, where it had taken 28.9 minutes, and the settled benches, which yield to the decks, ended the run instead. The whole run took 2128 s on those six cores, 5124 s (85.4 minutes) on the other two and 1242 s on all eight alone.
 - The supply bench was tried with the high-supply search taking the low one's finite-difference Jacobian and making only its run from the start before its Newton updates. At tt it read 0.0593 % in 12.9 CPU-minutes. At ff_hot, where the map's slow multiplier is 0.965 and so the slow column of G is only -0.035, the borrowed Jacobian's error along that mode let the stop rule and the window's drift check both pass after one run, and the change read 0.1727 % against 0.0340 % with its own finite differences. A search's stop rests on its own Jacobian, so each search keeps its finite differences.
 - The start-up run kept about 57 % of a core in the whole run of commit 96fa06c on six cores (16.4 CPU-minutes in 28.9 minutes), with more than twenty search runs and windows sharing the machine, and it ended the sign-off's run. The settled-loop benches now run at nice 5, so that the start-up run and the decks keep their cores.
 - The twg_mismatch samples now run 1.2 ms in place of 2 ms. Two samples read the same slope mismatch within 0.0005 points and the same shortest half period within 0.2 us, at 38 % less CPU.
