@@ -7,8 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from homir import pwm  # noqa: E402
-from homir.fingers import merge_file  # noqa: E402
-from homir.loop import OPTIONS, Board, cell_files, environment_vdd  # noqa: E402
+from homir.loop import Board, environment_vdd, merged_netlist, preamble  # noqa: E402
 from homir.loopgain import R_REF  # noqa: E402
 from homir.ngspice import SimulationError, error_lines  # noqa: E402
 
@@ -24,18 +23,14 @@ def deck(vdd, folder):
     Merged fingers give the same currents and charges at about a quarter less cost a
     period (homir/fingers.py).
     """
-    netlist = folder / "cells_merged.spice"
-    merge_file(os.environ["SIGNOFF_NETLIST"], netlist, os.environ["SIGNOFF_HEADER"])
-    lines = ["* homir start-up from a supply ramp at 50 kOhm", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
-    lines += [f'.include "{path}"' for path in cell_files(str(netlist))]
-    lines.append(OPTIONS)
-    lines.append(Board(vdd, SENSOR, ramp=RAMP).sources())
+    lines = preamble("homir start-up from a supply ramp at 50 kOhm", Board(vdd, SENSOR, ramp=RAMP),
+                     merged_netlist(folder))
     lines.append(f".param rref={R_REF:.6g} rsen={SENSOR:.6g}")
     return "\n".join(lines) + "\n" + RUN.read_text()
 
 
 def simulate(vdd, folder):
-    """Run the deck in ngspice's batch mode, one thread, and return its log."""
+    """Run the deck in ngspice's batch mode, one thread, and print its checks."""
     path = folder / "startup_run.sp"
     path.write_text(deck(vdd, folder))
     log = folder / "startup_run.log"
@@ -44,7 +39,7 @@ def simulate(vdd, folder):
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, stdout=stream,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or (errors := error_lines(text)):
+    if done.returncode != 0 or (errors := error_lines(text.splitlines())):
         raise SimulationError(f"ngspice exited with {done.returncode} on {path}: "
                               f"{errors[0] if done.returncode == 0 else 'see ' + str(log)}")
     for line in text.splitlines():

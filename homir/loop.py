@@ -106,11 +106,28 @@ def cell_files(netlist=None):
 OPTIONS = ".option reltol=1e-4 chgtol=1e-15 trtol=2 klu"
 
 
-def deck(board, initial, stop, netlist=None):
-    lines = ["* homir settled loop", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+def merged_netlist(folder):
+    """The sign-off netlist with the drawn cells' parallel fingers merged, written into folder.
+
+    The merged fingers cost a quarter less per period and moved the settled duty at tt
+    by 0.00006 %.
+    """
+    path = Path(folder) / "cells_merged.spice"
+    merge_file(os.environ["SIGNOFF_NETLIST"], path, os.environ["SIGNOFF_HEADER"])
+    return str(path)
+
+
+def preamble(title, board, netlist=None):
+    """The deck's title, the kit and the cells, the whole-loop options and the board."""
+    lines = [f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
     lines += [f'.include "{path}"' for path in cell_files(netlist)]
     lines.append(OPTIONS)
     lines.append(board.sources())
+    return lines
+
+
+def deck(board, initial, stop, netlist=None):
+    lines = preamble("homir settled loop", board, netlist)
     lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(initial.items())]
     lines.append(f".tran {board.step / 2:.6g} {stop:.6g} 0 {board.step:.6g}")
     lines += [".save all", ".end"]
@@ -154,10 +171,7 @@ class Runner:
         self.folder = Path(self.folder)
         self.folder.mkdir(parents=True, exist_ok=True)
 
-        # The drawn cells' parallel fingers merged into one instance each cost a quarter
-        # less per period and moved the settled duty at tt by 0.00006 %.
-        self.netlist = str(self.folder / "cells_merged.spice")
-        merge_file(os.environ["SIGNOFF_NETLIST"], self.netlist, os.environ["SIGNOFF_HEADER"])
+        self.netlist = merged_netlist(self.folder)
         if self.session is None:
             self.session = open_session(self.folder / "ngspice.log")
 

@@ -18,9 +18,9 @@ _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"Too (few|many) parameters for subcircuit")
 
 
-def error_lines(text):
+def error_lines(lines):
     """The lines of an ngspice log that void its run."""
-    return [line for line in text.splitlines() if _ERROR.search(line)]
+    return [line for line in lines if _ERROR.search(line)]
 
 
 class _VectorInfo(ctypes.Structure):
@@ -72,7 +72,7 @@ class Session:
         printed = self.lines[start:]
         with self.log.open("a") as log:
             log.write(f"> {text}\n" + "".join(line + "\n" for line in printed))
-        errors = [line for line in printed if _ERROR.search(line)]
+        errors = error_lines(printed)
         if errors or self.exited:
             raise SimulationError(f"ngspice '{text}': {errors[0] if errors else 'exited'} (see {self.log})")
 
