@@ -6,7 +6,7 @@ CORNER ?= tt
 
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: sim test pytest signoff layout layout-plot bench crossings sw-capacitance settling recovery recovery-corners lock clean
+.PHONY: sim test pytest signoff layout layout-plot bench counter flow crossings sw-capacitance settling recovery recovery-corners lock clean
 
 # whole readout from power-up at the typical corner
 sim:
@@ -31,6 +31,13 @@ signoff: layout
 # one bench at one corner, e.g. make bench BENCH=settled CORNER=ss_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the counter's testbenches in Icarus, and its run through the stock OpenROAD flow into build/flow
+counter:
+	$(PYTHON) benches/counter.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 # LONGER RUNS OUTSIDE CI
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.md

@@ -7,7 +7,8 @@ reading of the plan later added three cases (S1 to S3). The first circuit was th
 read and run at its benches, and the SW precharge that it brought to the plan was
 read again (F1 to F5, P1 to P5). The corners-and-core work was read as netlists,
 benches, configuration and pending list, and its CI was run on a clean clone (G1 to G8),
-and the fixes to the plan were read once more (Q1 to Q4). Each row gives the failing
+and the fixes to the plan were read once more (Q1 to Q4). The counter's sequences were
+worked through against the plan when it was written (C1). Each row gives the failing
 case, its severity, the fix and the test or run that covers it. Where the part that
 covers a case is not built yet, the row says so and the case is listed in
 ``signoff/pending``.
@@ -299,3 +300,12 @@ covers a case is not built yet, the row says so and the case is listed in
      - The precharge bench reports the residual on its own under its own row, and
        the fault aims at it.
      - Row ``precharge_residual`` and the fault ``precharge_gate_phase``.
+   * - C1
+     - A triangle that stops leaves the counter waiting for its 50th falling edge, so
+       no valid comes and the last reading stands unflagged.
+     - breaks function
+     - A total that would pass 2^20 - 1 ends the conversion at once with overflow set
+       and valid pulsed, and the next conversion waits for the next falling edge of
+       TRI.
+     - The counter testbench's stopped-triangle and 420 us cases (row
+       ``counter_bench``).

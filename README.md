@@ -30,6 +30,14 @@ The error amplifier integrates SNS against the ratio node VA. Its output VCTRL i
 | SW | analog | the thermistor's bottom, switched to VSS on chip |
 | PWM | output | high while the switch conducts |
 | TRI | output | high while the triangle rises |
+| clk | input | counter: 50 MHz counting clock |
+| rst_n | input | counter: reset, asserted low asynchronously and released on the second rising clock edge |
+| pwm | input | counter: from PWM |
+| tri_dir | input | counter: from TRI (`tri` is a keyword of SystemVerilog) |
+| on_count[19:0] | output | counter: clocks with PWM high in the last conversion |
+| total_count[19:0] | output | counter: clocks in the last conversion |
+| valid | output | counter: high for one clock when both counts are new |
+| overflow | output | counter: the last conversion's total saturated, latched with the counts |
 
 Each cell is one hand-written subcircuit in `spice/`. The leaf cells (homir_bias, homir_arms, homir_vafilter, homir_switch, homir_driver, homir_prebuf, homir_pair, homir_comp, homir_divider) are listed in the sign-off configuration, and the benches include their parents (homir_amp, homir_twg and the top, homir).
 
@@ -37,7 +45,7 @@ Each time the switch opens, the SW pin's 3 to 15 pF of pin and cable capacitance
 
 ## Results
 
-Every figure below is from transistor-level simulation in ngspice 45 with the kit's models. The three drawn cells (homir_arms, homir_pair, homir_switch) are simulated from their capacitance-only extraction, so a row on the whole readout (power and supply_ripple among them) runs the extracted core. The sign-off labels every bench that also runs undrawn cells "schematic". In the column Netlist below, a row whose bench ran every drawn cell from its extraction is labelled "extracted core" instead, read from the cells that the run simulated. The other cells are schematics with estimated wire loads. The rows of the model, the counter and its flow are open because those parts are not built yet. The list of open items is `signoff/pending`, which CI prints.
+Every figure below is from transistor-level simulation in ngspice 45 with the kit's models. The three drawn cells (homir_arms, homir_pair, homir_switch) are simulated from their capacitance-only extraction, so a row on the whole readout (power and supply_ripple among them) runs the extracted core. The sign-off labels every bench that also runs undrawn cells "schematic". In the column Netlist below, a row whose bench ran every drawn cell from its extraction is labelled "extracted core" instead, read from the cells that the run simulated. The other cells are schematics with estimated wire loads. The rows of the model and the trim are open because those parts are not built yet. The counter's rows come from its own testbenches and flow run, described under Counter above. The list of open items is `signoff/pending`, which CI prints.
 
 The drawn cells' own configurations each ended in SIGNOFF PASS in the same run: zero DRC errors in KLayout and Magic, an LVS match in netgen, and their rows at tt, ss_cold and ff_hot.
 
@@ -253,7 +261,7 @@ Time of each bench run, with every ngspice run on one thread and the sign-off ru
 
 ## Running it
 
-The project needs `signoff`, the project's sign-off command, installed on the machine, together with ngspice 45 and its shared library (`libngspice.so`), KLayout's Python module in `$PYTHON_EXE` (`/opt/eda/bin/python`), Magic and netgen, and Python 3 with numpy, scipy and pytest. Only a run that ends in SIGNOFF PASS is signed off. While items stay open in `signoff/pending` the run ends in SIGNOFF OPEN.
+The project needs `signoff`, the project's sign-off command, installed on the machine, together with ngspice 45 and its shared library (`libngspice.so`), KLayout's Python module in `$PYTHON_EXE` (`/opt/eda/bin/python`), Magic and netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` and KLayout for the counter, and Python 3 with numpy, scipy and pytest. Only a run that ends in SIGNOFF PASS is signed off. While items stay open in `signoff/pending` the run ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
@@ -261,6 +269,8 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 | `make layout` | draws the core cells into `build/gds` |
 | `make bench BENCH=settled CORNER=ss_cold` | one bench at one corner |
 | `make sim` | the whole readout from power-up at 50 kOhm, typical corner |
+| `make counter` | the counter's testbench and reset test in Icarus |
+| `make flow` | the counter through the stock OpenROAD flow for sky130hd, into `build/flow` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, into `doc/crossings.md` |
 | `make sw-capacitance` | the loop settled at 200 kOhm with 3 and 15 pF on SW, at tt |
 | `make settling` | the settling search from starts 1 % above and 1 % below, at tt |

@@ -176,3 +176,9 @@ Each entry is a failure met while building the readout, with its cause and the f
 - Even so, the first whole run at commit 01c6f93 spent 37 to 40 s of CPU per period with twelve simulations sharing the 8 cores, which put the supply bench's searches near 75 minutes. The settling bench, which checks the search's stop rule at tt and does not bear on the circuit, now runs outside CI (make settling), and the benches with the coarse stop let their pre-roll end once no fast node moves by more than 200 uV.
 - The hold runs with the sensor open found a runt on TRI in three runs out of three and the case gave up. Those runs used the coarse options, reltol 1e-4 without the charge tolerance that keeps the triangle's latch from ringing. With chgtol 1e-17 added to the coarse options, the first hold run read its periods without a runt.
 - The open case then stopped at its first chunk, because the period reader refused a gate that was on at a top turn and went off within the period. That is how the loop leaves duty 1 after an open sensor, so the sweep's reads now count such a gate in each period for its own part, while a gate with more than two on-intervals in a period still fails.
+
+## Counter
+
+- A comment in the counter claimed that a stopped triangle gives a flagged reading every 21 ms. The testbench's stopped-triangle case gave one flagged reading (total 1 048 575 at 20.974 ms) and then none, because after an overflow the counter waits for the next falling edge of TRI. The logic is kept, since the flag stays latched with the counts, and the comment now says one reading.
+- A cycle model woken at every clock doubled the testbench's CPU time, about 4 to 6 us of Icarus time per clock over 4.3 million clocks, 2.1 million of them in the two overflow conversions. The model now wakes at each PWM or TRI edge and takes the samples of every clock edge since the last one at once.
+- The stock flow's final report reads the extracted parasitics into its first corner only. Its own worst hold slack was 0.0988 ns where OpenSTA with the fast Liberty alone gave 0.1037 ns, and with the corners swapped the error moved to the slow setup slack (7.2133 against 7.4012 ns). `flow/run.py` therefore times each corner in its own session and fails when the flow's figures and these disagree by more than 25 ps.
