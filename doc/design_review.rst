@@ -262,9 +262,9 @@ covers a case is not built yet, the row says so and the case is listed in
        fingers and ends once its last ten periods read within 5 % of the aim and
        still closing, the settled-loop benches run at nice 5, and the triangle's
        mismatch samples end at 1.2 ms.
-     - The README's bench times from the final run: commit 5072f98 took 85.4 minutes
-       on two cores beside a run on the other six, 35.5 minutes on those six, and
-       20.7 minutes on all eight alone.
+     - The README's bench times from the final run: commit 6f7c6b7, with the counter,
+       took 81.8 minutes on two cores beside a run on the other six, 28.4 minutes on
+       those six, and 27.3 minutes on all eight alone.
    * - G8
      - The precharge gate held off in the top stood from SW to ground with 1 V across
        it and drew charge from SW at 105 C, about -0.14 % of reading after trim.
@@ -290,8 +290,8 @@ covers a case is not built yet, the row says so and the case is listed in
      - With the precharge in the top the whole run was estimated at 260 CPU-minutes.
      - misleading figure
      - As G7, and the whole-loop decks run on KLU at a 0.5 us step limit.
-     - The README's bench times from the final run: about 167 CPU-minutes on two
-       cores (85.4 minutes) and about 203 on six, the decks counted at their wall
+     - The README's bench times from the final run: about 159 CPU-minutes on two
+       cores (81.8 minutes) and about 163 on six, the decks counted at their wall
        time.
    * - Q4
      - At 50 kOhm the whole-change row reads the ramp term and the residual together,

@@ -34,12 +34,19 @@ def drawn_cells(config):
     return {cell["name"] for cell in tomllib.loads(config.read_text()).get("cell", []) if "layout" in cell}
 
 
+# The counter's benches simulate no netlist of the sign-off's, which labels them "configured".
+LOGIC = {"counter": "RTL in Icarus", "flow": "routed counter"}
+
+
 def netlist(entry, row, drawn, runs):
     """The sign-off's label, or "extracted core" where a bench with undrawn cells ran every drawn cell extracted.
 
     The sign-off calls any bench with an undrawn cell "schematic". Its run folder's
     cells.spice names each cell that it took from the extraction.
     """
+    bench = row["figure"].split(".")[0]
+    if bench in LOGIC:
+        return LOGIC[bench]
     label = entry["netlist"]
     if label != "schematic" or runs is None:
         return label

@@ -12,7 +12,7 @@ DESIGN = "homir_counter"
 PLATFORM = "sky130hd"
 FLOW = Path("flow")
 WORK = Path("build/flow")
-CORES = 2
+CORES = 1
 TOOLS = ("make", "yosys", "openroad", "klayout")
 
 # The flow's own worst slacks must agree with the per-corner runs to this (ns). The stock

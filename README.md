@@ -41,11 +41,44 @@ The error amplifier integrates SNS against the ratio node VA. Its output VCTRL i
 
 Each cell is one hand-written subcircuit in `spice/`. The leaf cells (homir_bias, homir_arms, homir_vafilter, homir_switch, homir_driver, homir_prebuf, homir_pair, homir_comp, homir_divider) are listed in the sign-off configuration, and the benches include their parents (homir_amp, homir_twg and the top, homir).
 
-Each time the switch opens, the SW pin's 3 to 15 pF of pin and cable capacitance must charge to V(SNS). Through the thermistor alone that would take 0.25 % of reading per pF from SNS, and trim removes it only for the wiring present at trim. The driver therefore closes a precharge gate from VPRE onto SW a gate delay after the switch opens (0.4 to 0.8 ns over the corners) and opens it again about 1 us later (0.8 to 1.3 us), as the precharge bench measured them on the schematic at tt, ss_cold and ff_hot in the run of commit 5072f98 named below. VPRE comes from homir_prebuf, a buffer of SNS that is boosted only around that pulse. The gap acts as on-time, about 2.5 Ohm per ns at 5 kHz. After the gate opens, SW still follows the SNS ramp through the thermistor for the rest of the off-time, which takes (1 - D) C_SW / C_L of the reading (0.009 % per pF at 50 kOhm). That term does not drift with temperature or supply and is left to the model.
+Each time the switch opens, the SW pin's 3 to 15 pF of pin and cable capacitance must charge to V(SNS). Through the thermistor alone that would take 0.25 % of reading per pF from SNS, and trim removes it only for the wiring present at trim. The driver therefore closes a precharge gate from VPRE onto SW a gate delay after the switch opens (0.4 to 0.8 ns over the corners) and opens it again about 1 us later (0.8 to 1.3 us), as the precharge bench measured them on the schematic at tt, ss_cold and ff_hot in the run of commit 6f7c6b7 named below. VPRE comes from homir_prebuf, a buffer of SNS that is boosted only around that pulse. The gap acts as on-time, about 2.5 Ohm per ns at 5 kHz. After the gate opens, SW still follows the SNS ramp through the thermistor for the rest of the off-time, which takes (1 - D) C_SW / C_L of the reading (0.009 % per pF at 50 kOhm). That term does not drift with temperature or supply and is left to the model.
+
+## Counter
+
+The duty is read by `rtl/homir_counter.sv`, clocked at 50 MHz. PWM and TRI each pass through a two-flop synchronizer. A conversion starts at a falling edge of TRI (a top turn of the triangle) and lasts 50 whole triangle periods. Every clock of the window adds one to the total count, and every clock with the synchronized PWM high adds one to the on count. At the 50th falling edge both counts are latched into on_count and total_count, valid is high for one clock, and the next conversion starts on that same edge, so no period is lost between readings. valid rises on the third rising clock edge after that TRI edge. Twenty bits hold 50 periods of a triangle down to 2.4 kHz.
+
+The reading is D = on_count / total_count, and at balance R_sen = D R_ref. At 5 kHz a conversion takes 10 ms and total_count is near 500 000. Each PWM pulse is counted to within one clock, so a reading can be off by up to one clock per period, 0.0001 in D or R_ref f_TRI / f_CLK in resistance (50 Ohm at 5 kHz). With the clock locked to a multiple of f_TRI these errors add instead of averaging, which is why the trim readings step the counting clock (the trim procedure is not written yet, see `signoff/pending`).
+
+A total that would pass 2^20 - 1 ends the conversion at once. Both counts are latched as they stand, valid is pulsed with overflow set, and the next conversion waits for the next falling edge of TRI. A stopped triangle therefore ends in one flagged reading 21 ms after its last falling edge. An open sensor reads on_count = total_count and a shorted one reads on_count = 0, both without overflow. rst_n clears every register at once and is released through a two-flop synchronizer.
+
+The counter has its own testbenches in Icarus Verilog and its own run through the kit's stock OpenROAD flow (sky130hd), each a command bench of `signoff/homir.toml` that no analog corner bears on:
+
+| Bench | What it does |
+|---|---|
+| `benches/counter_tb.sv` | Drives PWM and TRI with edges off the clock grid (fixed seed) and checks every reading against a cycle model of the synchronizers, and against the driven waveforms: total within one clock of 50 periods, on-time within one clock a pulse, valid one clock wide at its exact latency, the overflow flag. Seven readings: duty 0.1 at 160 us and 0.8 at 166 us with PWM edges within two clocks of each TRI fall, a duty step from 0.35 to 0.6 with a period step from 250 to 161 us inside one conversion, an open and a shorted sensor, 50 periods of 420 us, and a stopped triangle. |
+| `benches/counter_reset_tb.sv` | Asserts rst_n from an all-unknown start with the clock stopped, during a valid pulse and during an overflow reading. Checks every output bit for X or Z at every clock after release, the outputs at zero 1 ps after each assertion, and that a TRI edge before the third clock edge after release is ignored. |
+| `flow/run.py` | Takes the counter through the stock flow for sky130hd (`flow/config.mk`, `flow/homir_counter.sdc`) into `build/flow`, then times the routed block with OpenSTA at each corner on its own with its extracted parasitics. |
+
+The flow repairs both corners, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C), with a 5 % derate (`set_timing_derate -early 0.95 -late 1.05`), a 0.1 ns hold margin and OR_SEED 1. Inputs and outputs are given 40 % of the 20 ns period for their neighbours on the same clock. pwm, tri_dir and rst_n are false paths because each enters a synchronizer. The kit's Liberty files set no fanout limit, so the fanout count is printed but has nothing to fail against. The stock final report reads the parasitics into its first corner only, which moved the flow's own fast hold slack by 5 ps, so `flow/run.py` times each corner in its own OpenSTA session and fails when the two disagree by more than 25 ps.
+
+The figures below are from `bash .ci/run` on a clean clone at commit 6f7c6b7, on six cores (`taskset -c 2-7`), the same run as the results table below. The counter's benches have no corner of their own, and the sign-off lists them under tt.
+
+| Figure | Value |
+|---|---|
+| testbench checks, failed | 88, 0 |
+| reset test checks, failed, unknown output bits | 21, 0, 0 |
+| routing violations (detailed-route DRC, antenna, and slew, capacitance and fanout at both corners) | 0 |
+| setup slack, slow and fast | 7.401 ns, 11.054 ns |
+| hold slack, slow and fast | 0.279 ns, 0.104 ns |
+| standard cells, without 168 tap cells and the fill | 499, with 96 flip-flops |
+| standard-cell area, without taps | 5659 um2 |
+| CPU minutes, testbenches and flow | 0.44 and 4.85 |
+
+The worst setup path is the carry of the total count's incrementer, a ripple of 20 half adders whose last carry marks a full count and steers every bit of the count, 12.7 ns at the slow corner. The worst hold check is the removal of the flip-flops' reset from the reset synchronizer, at the fast corner.
 
 ## Results
 
-Every figure below is from transistor-level simulation in ngspice 45 with the kit's models. The three drawn cells (homir_arms, homir_pair, homir_switch) are simulated from their capacitance-only extraction, so a row on the whole readout (power and supply_ripple among them) runs the extracted core. The sign-off labels every bench that also runs undrawn cells "schematic". In the column Netlist below, a row whose bench ran every drawn cell from its extraction is labelled "extracted core" instead, read from the cells that the run simulated. The other cells are schematics with estimated wire loads. The rows of the model and the trim are open because those parts are not built yet. The counter's rows come from its own testbenches and flow run, described under Counter above. The list of open items is `signoff/pending`, which CI prints.
+Every figure below but the counter's is from transistor-level simulation in ngspice 45 with the kit's models. The three drawn cells (homir_arms, homir_pair, homir_switch) are simulated from their capacitance-only extraction, so a row on the whole readout (power and supply_ripple among them) runs the extracted core. The sign-off labels every bench that also runs undrawn cells "schematic". In the column Netlist below, a row whose bench ran every drawn cell from its extraction is labelled "extracted core" instead, read from the cells that the run simulated. The other cells are schematics with estimated wire loads. The counter's rows are labelled by what their benches ran, the RTL in Icarus or the routed counter. The rows of the model and the trim are open because those parts are not built yet. The counter's rows come from its own testbenches and flow run, described under Counter above. The list of open items is `signoff/pending`, which CI prints.
 
 The drawn cells' own configurations each ended in SIGNOFF PASS in the same run: zero DRC errors in KLayout and Magic, an LVS match in netgen, and their rows at tt, ss_cold and ff_hot.
 
@@ -56,7 +89,7 @@ The drawn cells' own configurations each ended in SIGNOFF PASS in the same run: 
 | homir_switch | on-resistance near 0.1 V | <= 60 Ohm | 27.8 to 34.6 Ohm | 286.5 um2 | 92.2 fF |
 | homir_switch | on-resistance drift from 27 C | <= 10 Ohm | 0 to 8.8 Ohm | | |
 
-These are from the same run as the table further down (commit 5072f98), and each row is simulated on its cell's extraction (the sign-off's label: layout). The pair's 0.55 pF of n-well from BODY to VSS lands on the amplifier's tail node. The whole IP is estimated at about 0.35 mm2: its netlist holds 0.188 mm2 of MIM plates, 0.036 mm2 of resistor bodies and 0.013 mm2 of gate area, and the drawn cells take about twice their devices' area.
+These are from the same run as the table further down (commit 6f7c6b7), and each row is simulated on its cell's extraction (the sign-off's label: layout). The pair's 0.55 pF of n-well from BODY to VSS lands on the amplifier's tail node. The whole IP is estimated at about 0.35 mm2: its netlist holds 0.188 mm2 of MIM plates, 0.036 mm2 of resistor bodies and 0.013 mm2 of gate area, and the drawn cells take about twice their devices' area.
 
 ![Loop gain and phase margin](doc/loop_margin.png)
 
@@ -64,10 +97,10 @@ The plot is made by `doc/plots.py` from the loop bench's AC data at tt, and the 
 
 The wall time of a bench runs from its netlist to the last file it wrote. The settled-loop benches and the start-up bench print their own CPU minutes, their searches and windows in other processes included. The sign-off records no CPU time for a deck, so a deck's CPU column repeats its wall time, which overstates it while more simulations than cores share the machine.
 
-The whole run took 2128 s (35.5 minutes) on six cores (`taskset -c 2-7`) beside the 2-core run below, and its benches took about 203 CPU-minutes by the table, the decks counted at their wall time (40 minutes in all). The settled bench took 81 of them, the supply bench 66 and the start-up run 16 (14 ms of circuit time). Six cores give about 213 CPU-minutes in that time, so there the run is bound by their throughput. The same commit on the other two cores (`taskset -c 0,1`) took 5124 s (85.4 minutes) and about 167 CPU-minutes: the settled bench 74, the supply bench 53, the start-up run 11 and the decks 29 at their wall time. On all eight cores alone (`taskset -c 0-7`, once the other two runs had ended) it took 1242 s (20.7 minutes). Each of the three ended in SIGNOFF OPEN with the same rows met. CI must keep within 30 minutes on 8 cores and 100 minutes on 2.
+The whole run took 1703 s (28.4 minutes) on six cores (`taskset -c 2-7`) beside the 2-core run below, and its benches took about 163 CPU-minutes by the table, the decks counted at their wall time (31 minutes in all). The settled bench took 62 of them, the supply bench 52, the start-up run 12 (14 ms of circuit time), the counter's testbenches 0.4 and its flow 4.8. Six cores give about 170 CPU-minutes in that time, so there the run is bound by their throughput. The same commit on the other two cores (`taskset -c 0,1`) took 4905 s (81.8 minutes) and about 159 CPU-minutes: the settled bench 60, the supply bench 46, the start-up run 11, the counter's testbenches 0.6, its flow 6.0 and the decks 36 at their wall time. On all eight cores alone (`taskset -c 0-7`, once the other two runs had ended) it took 1638 s (27.3 minutes), where commit a45b9be without the counter had taken 1282 s. The settled-loop benches took 19 to 31 % more CPU in that run than in the earlier one, and the single-threaded start-up run 19 % more (15.1 against 12.7 CPU-minutes) for the same circuit time, so most of the difference lies with the machine's speed in that run and not with the counter's 5 CPU-minutes. The flow ran on two threads in these three runs. It runs on one since, which gave the same figures in 5.4 minutes on an idle machine. Each of the three ended in SIGNOFF OPEN with the same rows met. CI must keep within 30 minutes on 8 cores and 100 minutes on 2.
 
 <!-- results: generated by doc/results.py, do not edit by hand -->
-From `bash .ci/run on a clean clone at commit 5072f98 with an empty HOME, on 6 of the 8 cores (taskset -c 2-7) beside a 2-core run of the same commit on the other two, 2128 s; signoff run signoff/homir.toml ended in SIGNOFF OPEN and the drawn cells' configurations in SIGNOFF PASS`.
+From `bash .ci/run on a clean clone at commit 6f7c6b7 with an empty HOME, on 6 of the 8 cores (taskset -c 2-7) beside a 2-core run of the same commit on the other two, 1703 s; signoff run signoff/homir.toml ended in SIGNOFF OPEN and the drawn cells' configurations in SIGNOFF PASS`.
 
 | Row | Limit | Corner | Value | Netlist | Status |
 |---|---|---|---|---|---|
@@ -93,11 +126,11 @@ From `bash .ci/run on a clean clone at commit 5072f98 with an empty HOME, on 6 o
 | converts | >= 0.9 and <= 1.1 | ss_cold | 1.001  | extracted core | met |
 | converts | >= 0.9 and <= 1.1 | tt | 1  | extracted core | met |
 | model_agreement | <= 0.3 % | | | | open: the model is not built yet, so nothing compares it with the transistor duty |
-| counter_bench | <= 0 | | | | open: the SystemVerilog counter and its self-checking bench are not built yet |
-| counter_reset | <= 0 | | | | open: the counter and its reset test in Icarus are not built yet |
-| counter_route | <= 0 | | | | open: the counter's run through the kit's OpenROAD flow is not built yet |
-| counter_setup | >= 0 ns | | | | open: the counter's run through the kit's OpenROAD flow is not built yet |
-| counter_hold | >= 0 ns | | | | open: the counter's run through the kit's OpenROAD flow is not built yet |
+| counter_bench | <= 0 | tt | 0  | RTL in Icarus | met |
+| counter_reset | <= 0 | tt | 0  | RTL in Icarus | met |
+| counter_route | <= 0 | tt | 0  | routed counter | met |
+| counter_setup | >= 0 ns | tt | 7.401 ns | routed counter | met |
+| counter_hold | >= 0 ns | tt | 0.1037 ns | routed counter | met |
 | amp_tail_headroom | >= 100 mV | ff_hot | 699 mV | schematic | met |
 | amp_tail_headroom | >= 100 mV | ss_cold | 218.2 mV | schematic | met |
 | amp_tail_headroom | >= 100 mV | tt | 450.7 mV | schematic | met |
@@ -196,67 +229,69 @@ Time of each bench run, with every ngspice run on one thread and the sign-off ru
 | arms_ratio | ss_cold_sample_8 | 0.0 | 0.0 |
 | comp | ff_hot | 0.5 | 0.5 |
 | comp | ss_cold | 0.5 | 0.5 |
-| comp | tt | 0.6 | 0.6 |
-| divider_ripple | ff_hot | 2.2 | 2.2 |
-| divider_ripple | ss_cold | 2.0 | 2.0 |
-| divider_ripple | tt | 2.1 | 2.1 |
+| comp | tt | 0.5 | 0.5 |
+| counter | tt | 0.3 | 0.4 |
+| divider_ripple | ff_hot | 1.7 | 1.7 |
+| divider_ripple | ss_cold | 1.7 | 1.7 |
+| divider_ripple | tt | 1.6 | 1.6 |
+| flow | tt | 4.0 | 4.8 |
 | loop | ff_hot | 0.0 | 0.0 |
 | loop | ss_cold | 0.0 | 0.0 |
 | loop | tt | 0.0 | 0.0 |
 | prebuf_ac | ff_hot | 0.1 | 0.1 |
 | prebuf_ac | ss_cold | 0.1 | 0.1 |
-| prebuf_ac | tt | 0.1 | 0.1 |
-| precharge | ff_hot | 0.3 | 0.3 |
+| prebuf_ac | tt | 0.0 | 0.0 |
+| precharge | ff_hot | 0.2 | 0.2 |
 | precharge | ff_hot_sample_1 | 0.3 | 0.3 |
-| precharge | ff_hot_sample_2 | 0.3 | 0.3 |
-| precharge | ff_hot_sample_3 | 0.3 | 0.3 |
-| precharge | ff_hot_sample_4 | 0.3 | 0.3 |
-| precharge | ff_hot_sample_5 | 0.3 | 0.3 |
-| precharge | ff_hot_sample_6 | 0.3 | 0.3 |
-| precharge | ff_hot_sample_7 | 0.3 | 0.3 |
-| precharge | ff_hot_sample_8 | 0.3 | 0.3 |
-| precharge | ss_cold | 0.3 | 0.3 |
-| precharge | ss_cold_sample_1 | 0.4 | 0.4 |
-| precharge | ss_cold_sample_2 | 0.4 | 0.4 |
-| precharge | ss_cold_sample_3 | 0.3 | 0.3 |
-| precharge | ss_cold_sample_4 | 0.4 | 0.4 |
-| precharge | ss_cold_sample_5 | 0.3 | 0.3 |
-| precharge | ss_cold_sample_6 | 0.3 | 0.3 |
-| precharge | ss_cold_sample_7 | 0.3 | 0.3 |
-| precharge | ss_cold_sample_8 | 0.4 | 0.4 |
-| precharge | tt | 0.4 | 0.4 |
-| settled | ff_hot | 19.2 | 11.2 |
-| settled | ss_cold | 33.9 | 37.1 |
-| settled | tt | 32.8 | 33.1 |
-| startup | tt | 17.7 | 15.9 |
-| supply | ff_hot | 24.0 | 25.7 |
-| supply | ss_cold | 16.3 | 21.1 |
-| supply | tt | 15.3 | 18.7 |
-| twg | ff_hot | 0.9 | 0.9 |
-| twg | ss_cold | 0.8 | 0.8 |
+| precharge | ff_hot_sample_2 | 0.2 | 0.2 |
+| precharge | ff_hot_sample_3 | 0.2 | 0.2 |
+| precharge | ff_hot_sample_4 | 0.2 | 0.2 |
+| precharge | ff_hot_sample_5 | 0.2 | 0.2 |
+| precharge | ff_hot_sample_6 | 0.2 | 0.2 |
+| precharge | ff_hot_sample_7 | 0.2 | 0.2 |
+| precharge | ff_hot_sample_8 | 0.2 | 0.2 |
+| precharge | ss_cold | 0.2 | 0.2 |
+| precharge | ss_cold_sample_1 | 0.2 | 0.2 |
+| precharge | ss_cold_sample_2 | 0.3 | 0.3 |
+| precharge | ss_cold_sample_3 | 0.2 | 0.2 |
+| precharge | ss_cold_sample_4 | 0.2 | 0.2 |
+| precharge | ss_cold_sample_5 | 0.2 | 0.2 |
+| precharge | ss_cold_sample_6 | 0.2 | 0.2 |
+| precharge | ss_cold_sample_7 | 0.2 | 0.2 |
+| precharge | ss_cold_sample_8 | 0.3 | 0.3 |
+| precharge | tt | 0.2 | 0.2 |
+| settled | ff_hot | 15.1 | 8.2 |
+| settled | ss_cold | 27.4 | 28.6 |
+| settled | tt | 25.7 | 25.2 |
+| startup | tt | 14.1 | 12.1 |
+| supply | ff_hot | 17.3 | 19.7 |
+| supply | ss_cold | 13.2 | 16.8 |
+| supply | tt | 12.2 | 15.5 |
+| twg | ff_hot | 0.8 | 0.8 |
+| twg | ss_cold | 0.6 | 0.6 |
 | twg | tt | 0.8 | 0.8 |
-| twg_mismatch | ff_hot_sample_1 | 0.6 | 0.6 |
+| twg_mismatch | ff_hot_sample_1 | 0.5 | 0.5 |
 | twg_mismatch | ff_hot_sample_2 | 0.4 | 0.4 |
-| twg_mismatch | ff_hot_sample_3 | 0.5 | 0.5 |
-| twg_mismatch | ff_hot_sample_4 | 0.5 | 0.5 |
+| twg_mismatch | ff_hot_sample_3 | 0.4 | 0.4 |
+| twg_mismatch | ff_hot_sample_4 | 0.4 | 0.4 |
 | twg_mismatch | ff_hot_sample_5 | 0.5 | 0.5 |
 | twg_mismatch | ff_hot_sample_6 | 0.5 | 0.5 |
 | twg_mismatch | ff_hot_sample_7 | 0.5 | 0.5 |
-| twg_mismatch | ff_hot_sample_8 | 0.5 | 0.5 |
-| twg_mismatch | ss_cold_sample_1 | 0.5 | 0.5 |
-| twg_mismatch | ss_cold_sample_2 | 0.5 | 0.5 |
-| twg_mismatch | ss_cold_sample_3 | 0.5 | 0.5 |
-| twg_mismatch | ss_cold_sample_4 | 0.5 | 0.5 |
-| twg_mismatch | ss_cold_sample_5 | 0.4 | 0.4 |
-| twg_mismatch | ss_cold_sample_6 | 0.4 | 0.4 |
-| twg_mismatch | ss_cold_sample_7 | 0.4 | 0.4 |
-| twg_mismatch | ss_cold_sample_8 | 0.4 | 0.4 |
-| twg_ref_ac | ff_hot | 0.2 | 0.2 |
-| twg_ref_ac | ss_cold | 0.2 | 0.2 |
-| twg_ref_ac | tt | 0.2 | 0.2 |
-| twg_supply | ff_hot | 6.4 | 6.4 |
-| twg_supply | ss_cold | 3.5 | 3.5 |
-| twg_supply | tt | 4.4 | 4.4 |
+| twg_mismatch | ff_hot_sample_8 | 0.4 | 0.4 |
+| twg_mismatch | ss_cold_sample_1 | 0.3 | 0.3 |
+| twg_mismatch | ss_cold_sample_2 | 0.3 | 0.3 |
+| twg_mismatch | ss_cold_sample_3 | 0.3 | 0.3 |
+| twg_mismatch | ss_cold_sample_4 | 0.3 | 0.3 |
+| twg_mismatch | ss_cold_sample_5 | 0.3 | 0.3 |
+| twg_mismatch | ss_cold_sample_6 | 0.3 | 0.3 |
+| twg_mismatch | ss_cold_sample_7 | 0.3 | 0.3 |
+| twg_mismatch | ss_cold_sample_8 | 0.3 | 0.3 |
+| twg_ref_ac | ff_hot | 0.1 | 0.1 |
+| twg_ref_ac | ss_cold | 0.1 | 0.1 |
+| twg_ref_ac | tt | 0.1 | 0.1 |
+| twg_supply | ff_hot | 4.5 | 4.5 |
+| twg_supply | ss_cold | 3.6 | 3.6 |
+| twg_supply | tt | 3.9 | 3.9 |
 <!-- end of results -->
 
 ## Running it
