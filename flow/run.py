@@ -41,10 +41,9 @@ def number(text, what):
     return value
 
 
-def count(text, what):
-    value = number(text, what)
+def count(value, what):
     if value < 0 or value != int(value):
-        raise FlowError(f"{what}: not a count ({text})")
+        raise FlowError(f"{what}: not a count ({value})")
     return int(value)
 
 
@@ -107,7 +106,7 @@ def metric(data, key, path):
 # ROUTING VIOLATIONS
 def route_violations(logs, reports):
     path = logs / "5_2_route.json"
-    drc = count(str(metric(metrics(path), "detailedroute__route__drc_errors", path)), "drc_errors")
+    drc = count(metric(metrics(path), "detailedroute__route__drc_errors", path), "drc_errors")
 
     drc_report = reports / "5_route_drc.rpt"
     if not drc_report.is_file():
@@ -123,7 +122,7 @@ def route_violations(logs, reports):
     found = re.findall(r"\[INFO ANT-0002\] Found (\S+) net violations", log.read_text())
     if not found:
         raise FlowError(f"{log} has no antenna check")
-    antenna = count(found[-1], "antenna net violations")
+    antenna = count(number(found[-1], "antenna net violations"), "antenna net violations")
     return drc, antenna
 
 
@@ -160,7 +159,7 @@ def corner_timing(env, results, work, corner, libraries):
     if missing:
         raise FlowError(f"STA at the {corner} corner gave no {', '.join(missing)}, see {log}")
     for name in ("max_slew", "max_capacitance", "max_fanout"):
-        figures[name] = count(str(figures[name]), f"{corner} {name}")
+        figures[name] = count(figures[name], f"{corner} {name}")
 
     # STA gives a slack of about 1e30 where no path is constrained.
     for name in ("setup_slack", "hold_slack"):
@@ -197,8 +196,8 @@ def main():
     final = metrics(path)
     flow_setup = metric(final, "finish__timing__setup__ws", path)
     flow_hold = metric(final, "finish__timing__hold__ws", path)
-    stdcells = count(str(metric(final, "finish__design__instance__count__stdcell", path)), "cells")
-    taps = count(str(metric(final, "finish__design__instance__count__class:tap_cell", path)), "taps")
+    stdcells = count(metric(final, "finish__design__instance__count__stdcell", path), "cells")
+    taps = count(metric(final, "finish__design__instance__count__class:tap_cell", path), "taps")
     stdcell_area = metric(final, "finish__design__instance__area__stdcell", path)
     tap_area = metric(final, "finish__design__instance__area__class:tap_cell", path)
 
