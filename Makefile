@@ -57,7 +57,7 @@ recovery:
 	$(PYTHON) sweeps/recovery.py doc/recovery.md --set tt --jobs 5
 
 recovery-corners:
-	$(PYTHON) sweeps/recovery.py doc/recovery_corners.md --set corners --jobs 4
+	$(PYTHON) sweeps/recovery.py doc/recovery.md --set corners --jobs 8
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -32,7 +32,8 @@ CASES = {
 }
 SETS = {
     "tt": [(case, "tt") for case in CASES],
-    "corners": [(case, corner) for corner in ("ss_cold", "ff_hot") for case in ("powerup_50k", "powerup_400k")],
+    "corners": [(case, corner) for case in ("open_400k", "powerup_400k", "short_50k", "powerup_50k")
+                for corner in ("ss_cold", "ff_hot")],
 }
 
 # STOP RULE
@@ -407,7 +408,6 @@ def table(results, label, limit):
     ]
     lines += [row(result, label) for result in results]
     text = [
-        "# Recovery and start-up", "",
         "Time from the event (the sensor connected, or the start of the supply ramp) to the start of the first "
         f"ten-period window from which every later window stays within {TOLERANCE * 100:g} % of the settled duty. "
         "The settled duty is extrapolated by Aitken's method from the last three windows, not simulated to the end. "
@@ -416,6 +416,22 @@ def table(results, label, limit):
         "The CPU per period is that of the fine runs after the start.", "",
     ]
     return "\n".join(text + lines) + "\n"
+
+
+TITLE = "# Recovery and start-up\n"
+
+
+def write_set(path, name, text):
+    """Put one set's table into the file between its own markers, keeping the other sets' tables."""
+    begin, end = f"<!-- set {name}: written by sweeps/recovery.py -->\n", f"<!-- end of set {name} -->\n"
+    old = path.read_text() if path.is_file() else TITLE
+    if begin in old and end in old:
+        head, rest = old.split(begin, 1)
+        tail = rest.split(end, 1)[1]
+    else:
+        head, tail = old.rstrip("\n") + "\n\n", ""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(head + begin + f"## Set {name}\n\n" + text + end + tail)
 
 
 def main():
@@ -451,16 +467,18 @@ def main():
                                                 max_tasks_per_child=1) as pool:
         futures = [pool.submit(run_case, case, corner, folder / corner / case, environments[corner],
                                arguments.limit * 1e-3) for case, corner in cases]
-        results = []
-        for (case, corner), future in zip(cases, futures):
+        results = [Result(case, corner, status="running", note="not ended yet") for case, corner in cases]
+        index = {future: number for number, future in enumerate(futures)}
+        # Each case's row is written as it ends, so a long set leaves its finished cases behind.
+        for future in concurrent.futures.as_completed(futures):
+            case, corner = cases[index[future]]
             try:
-                results.append(future.result())
+                results[index[future]] = future.result()
             except Exception as error:  # a crashed worker still gets its row
-                results.append(Result(case, corner, note=f"{type(error).__name__}: {error}"))
+                results[index[future]] = Result(case, corner, note=f"{type(error).__name__}: {error}")
+            text = table(results, label, arguments.limit * 1e-3)
+            write_set(Path(arguments.out), arguments.set, text)
 
-    text = table(results, label, arguments.limit * 1e-3)
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.out).write_text(text)
     print(text)
     return 0 if all(result.status == "settled" for result in results) else 1
 
