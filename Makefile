@@ -6,7 +6,7 @@ CORNER ?= tt
 
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: sim test pytest signoff layout layout-plot bench counter flow crossings sw-capacitance settling recovery recovery-corners lock clean
+.PHONY: sim test pytest signoff layout layout-plot bench counter flow crossings sw-capacitance settling recovery recovery-corners trim-drift datasheet lock clean
 
 # whole readout from power-up at the typical corner
 sim:
@@ -58,6 +58,17 @@ recovery:
 
 recovery-corners:
 	$(PYTHON) sweeps/recovery.py doc/recovery.md --set corners --jobs 8
+
+# the whole loop trimmed at 27 C and 1.8 V and read at each corner's own temperature and supply
+trim-drift:
+	$(PYTHON) sweeps/trim_drift.py doc/trim_drift.md --jobs 4
+
+# the datasheet's characteristics and plots from a sign-off run, e.g.
+# make datasheet REPORT=build/signoff/homir/report.json RUN_COMMIT=1a2b3c4 LABEL="8 cores, clean clone"
+REPORT ?= build/signoff/homir/report.json
+RUN_COMMIT ?= $(COMMIT)
+datasheet:
+	$(PYTHON) doc/datasheet.py $(REPORT) --commit $(RUN_COMMIT) --label "$(LABEL)"
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -8,7 +8,8 @@ read and run at its benches, and the SW precharge that it brought to the plan wa
 read again (F1 to F5, P1 to P5). The corners-and-core work was read as netlists,
 benches, configuration and pending list, and its CI was run on a clean clone (G1 to G8),
 and the fixes to the plan were read once more (Q1 to Q4). The counter's sequences were
-worked through against the plan when it was written (C1). Each row gives the failing
+worked through against the plan when it was written (C1). The error model found two
+more (M1, M2) when it first ran. Each row gives the failing
 case, its severity, the fix and the test or run that covers it. Where the part that
 covers a case is not built yet, the row says so and the case is listed in
 ``signoff/pending``.
@@ -45,7 +46,9 @@ covers a case is not built yet, the row says so and the case is listed in
      - breaks a row
      - The weakly inverted pair of R1.
      - Rows ``amp_offset_sigma`` and ``amp_offset_drift``, whose bench prints each
-       sample's offset at -40, 27 and 105 C. The model's own mismatch row is not built yet.
+       sample's offset at -40, 27 and 105 C. Row ``error_after_trim_mismatch``: the model
+       bench in eight mismatch samples at ss_cold and ff_hot, each printing its offset at
+       -40, 27 and 105 C.
    * - R4
      - Ten periods remove only 6 to 14 % of a residual in the slow loop mode, so a
        stop on SNS drift leaves up to 0.15 % of duty error, and with two states the
@@ -77,15 +80,19 @@ covers a case is not built yet, the row says so and the case is listed in
      - breaks a row
      - The bound \|e_R\| + \|(1 - x) e_50 + x e_400\| at the actual f_TRI, with stepped
        trim readings.
-     - Not built yet (model and trim procedure).
+     - ``tests/test_model.py`` (50 Ohm at 5 kHz and 50 MHz, and 0.20 % at 50 kOhm with
+       both trim readings 50 Ohm high and the reading 50 Ohm low), and rows
+       ``error_after_trim`` and ``error_after_trim_mismatch``, whose model bench takes
+       the bound at the f_TRI that its triangle deck measures.
    * - R8
      - Trim at 1.8 V leaves the offset's gain error 4 Vos/VDD and the SW-pin charge
        free to move with the supply, 0.17 % across the range.
      - breaks a row
      - sigma(Vos) at most 1 mV, a charging current that follows VDD so that f_TRI
        moves less than 3 %, and the model sweeping every term against VDD.
-     - Row ``supply_change`` on transistors, and the triangle's supply bench. The
-       model's sweep is not built yet.
+     - Row ``supply_change`` on transistors, and the triangle's supply bench. Rows
+       ``error_after_trim`` and ``error_after_trim_mismatch``: the model bench reads
+       at vdd_lo, vdd and vdd_hi with the blocks simulated at each supply.
    * - R9
      - The integrator slews at 3 to 5 V/s, so start-up takes over 100 ms and recovery
        from an open sensor about 240 ms.
@@ -106,7 +113,9 @@ covers a case is not built yet, the row says so and the case is listed in
      - breaks a row
      - A buffer of SNS drives SW while the switch is open (F4, P1 to P3). The model
        must still run over 3 to 15 pF, including a 10 pF change after trim.
-     - Row ``precharge_per_pf``. The model's sweep is not built yet.
+     - Row ``precharge_per_pf``, and rows ``error_after_trim`` and
+       ``error_after_trim_mismatch``, whose model takes C_SW from 3 to 13, 13 to 3, 5 to
+       15 and 15 to 5 pF between trim and reading.
    * - S2
      - With the triangle locked to the clock, stepping the clock by 1/16 of a clock
        per period between trim readings lets the triangle follow, so all sixteen
@@ -114,7 +123,9 @@ covers a case is not built yet, the row says so and the case is listed in
      - breaks a row
      - The trim readings spread the clock by about 1 %, and the model takes the
        larger of the locked and free bounds.
-     - Not built yet (trim procedure and model), listed in ``signoff/pending``.
+     - ``homir/trim.py`` and ``tests/test_trim.py`` (the clock plan, a triangle locked to
+       the clock and one free of it), and ``tests/test_model.py`` (the trim readings take
+       the locked bound).
    * - S3
      - A simulated period of 200.5 us makes the ripple's error cancel between two
        periods at every phase, while a chip at 200.0 us sees 0.28 %.
@@ -247,10 +258,10 @@ covers a case is not built yet, the row says so and the case is listed in
      - The gate-phase fault aimed at a row that was not met, so only one circuit
        fault counted.
      - missing coverage
-     - The fault now aims at the residual row. A fault aimed at a model figure comes
-       with the model.
-     - The sign-off's fault check. The second circuit fault is listed in
-       ``signoff/pending``.
+     - The fault now aims at the residual row. A second circuit fault,
+       ``leak_balance_node``, ties the leakage-balance copies to the Miller node and aims
+       at row ``error_after_trim`` through the model bench.
+     - The sign-off's fault check.
    * - G7
      - The precharge in the top and benches that stand alone cost CI time that was
        not measured.
@@ -278,7 +289,8 @@ covers a case is not built yet, the row says so and the case is listed in
        costs 0.03 % for a 10 pF change, against 0.01 % in the SW-pin line.
      - breaks a row
      - The residual gets 0.04 % of the budget, taken from the amplifier offset line.
-     - Row ``precharge_residual``. The model's sum is not built yet.
+     - Row ``precharge_residual``, and the model bench, which scales the precharge
+       deck's residual to the triangle's frequency at the reading.
    * - Q2
      - Without a chopper the buffer's offset lands on every SW charge, and no bench
        sampled it.
@@ -309,3 +321,20 @@ covers a case is not built yet, the row says so and the case is listed in
        TRI.
      - The counter testbench's stopped-triangle and 420 us cases (row
        ``counter_bench``).
+   * - M1
+     - With the VCTRL clamps at 16:1, the low clamp leaked into its boost detector at
+       105 C from about 80 mV inside the triangle at D = 0.1. The offset there was
+       -340 uV at 1.62 V, and the model put the error after trim at 0.53 % at ff_hot.
+     - breaks a row
+     - The clamp devices are w=0.5 l=10, 160 times narrower over length than the tap
+       devices. A narrower clamp (w=0.42 l=20) left the power-up operating point at
+       ss_cold without convergence and was not kept.
+     - Rows ``error_after_trim`` and ``error_after_trim_mismatch`` at ff_hot, the fault
+       ``leak_balance_node``, and ``make trim-drift`` at ff_hot.
+   * - M2
+     - Held between the taps for its operating point, the triangle's latch can settle
+       half-set in a mismatch sample, so that the ramp barely moves and no period ends.
+     - breaks a row
+     - The model's triangle deck holds TRIV below VLO for the operating point, which sets
+       the latch to rise, and lets go after 1 us.
+     - The model bench in its sixteen mismatch samples.

@@ -2,6 +2,15 @@
 
 Homir is a thermistor readout IP for a power-management chip in SKY130. It converts an external battery thermistor of 50 to 400 kOhm into a duty cycle that a counter reads as a code. The sensor arm of a Wheatstone bridge is duty-cycled inside a pulse-width locked loop, so at balance the duty equals the sensor resistance over a 500 kOhm reference resistor on the board. The circuit runs from 1.62 to 1.98 V, shares its supply with the charger's switching logic, and is built from the kit's 1.8 V devices only.
 
+On a fresh machine, from the project's root:
+
+```
+bash .ci/run    # installs what the project uses (apt and pip), then runs the tests and the whole sign-off
+make sim        # the whole readout from power-up at 50 kOhm, typical corner
+```
+
+The sign-off is `signoff`, the project's sign-off command, which must be installed on the machine. Only a run that ends in SIGNOFF PASS is signed off. Rows that are not met yet are listed in `signoff/pending`, and while any stands there the run ends in SIGNOFF OPEN.
+
 ## Block diagram
 
 ```
@@ -47,7 +56,7 @@ Each time the switch opens, the SW pin's 3 to 15 pF of pin and cable capacitance
 
 The duty is read by `rtl/homir_counter.sv`, clocked at 50 MHz. PWM and TRI each pass through a two-flop synchronizer. A conversion starts at a falling edge of TRI (a top turn of the triangle) and lasts 50 whole triangle periods. Every clock of the window adds one to the total count, and every clock with the synchronized PWM high adds one to the on count. At the 50th falling edge both counts are latched into on_count and total_count, valid is high for one clock, and the next conversion starts on that same edge, so no period is lost between readings. valid rises on the third rising clock edge after that TRI edge. Twenty bits hold 50 periods of a triangle down to 2.4 kHz.
 
-The reading is D = on_count / total_count, and at balance R_sen = D R_ref. At 5 kHz a conversion takes 10 ms and total_count is near 500 000. Each PWM pulse is counted to within one clock, so a reading can be off by up to one clock per period, 0.0001 in D or R_ref f_TRI / f_CLK in resistance (50 Ohm at 5 kHz). With the clock locked to a multiple of f_TRI these errors add instead of averaging, which is why the trim readings step the counting clock (the trim procedure is not written yet, see `signoff/pending`).
+The reading is D = on_count / total_count, and at balance R_sen = D R_ref. At 5 kHz a conversion takes 10 ms and total_count is near 500 000. Each PWM pulse is counted to within one clock, so a reading can be off by up to one clock per period, 0.0001 in D or R_ref f_TRI / f_CLK in resistance (50 Ohm at 5 kHz). With the clock locked to a multiple of f_TRI these errors add instead of averaging, which is why the trim readings step the counting clock (see Error model and trim).
 
 A total that would pass 2^20 - 1 ends the conversion at once. Both counts are latched as they stand, valid is pulsed with overflow set, and the next conversion waits for the next falling edge of TRI. A stopped triangle therefore ends in one flagged reading 21 ms after its last falling edge. An open sensor reads on_count = total_count and a shorted one reads on_count = 0, both without overflow. rst_n clears every register at once and is released through a two-flop synchronizer.
 
@@ -75,6 +84,24 @@ The figures below are from `bash .ci/run` on a clean clone at commit 6f7c6b7, on
 | CPU minutes, testbenches and flow | 0.44 and 4.85 |
 
 The worst setup path is the carry of the total count's incrementer, a ripple of 20 half adders whose last carry marks a full count and steers every bit of the count, 12.7 ns at the slow corner. The worst hold check is the removal of the flip-flops' reset from the reset synchronizer, at the fast corner.
+
+## Error model and trim
+
+The rows on the accuracy after trim and on code noise are carried by a model in Python, `homir/model.py`, whose parameters come from block decks that the `model` bench runs through the sign-off's header and cells at each corner and in each mismatch sample. Every deck carries the whole readout's netlist in the top's instance order (`homir/cells.py`), so each device keeps its mismatch draw across the decks of one sample.
+
+The loop settles where SNS takes as much charge each triangle period as it gives:
+
+    I_ref T = D T V_S / (R_sen + R_on) + (1 - D) T I_off + C_SW (1 - D) I_ref T / C_L,   I_ref = (VDD - V_S) / R_ref
+
+V_S is the level of SNS at balance, VA plus the amplifier's offset and the share its finite gain leaves, read from operating points with VCTRL held by a servo where the comparator slices the taps at each duty from 0.1 to 0.8 (`homir/characterize.py`). The same deck gives R_on and the current I_off that the open switch cell draws from SW. The last term is SW following the SNS ramp through the thermistor once the precharge gate has opened. The bench also runs the precharge deck itself for the residual per pF, scaled to the triangle's frequency, and a deck with the triangle generator running alone for f_TRI at the trim point and at each supply of the reading.
+
+The trim (`homir/trim.py`) is the line through the readings at 50 and 400 kOhm at 27 C and 1.8 V, with the corner's process. The model reads 50, 70.7, 100, 141.4, 200, 282.8 and 400 kOhm at the corner's temperature and at vdd_lo, vdd and vdd_hi, with every sign of R_ref's 0.1 % and 10 ppm/C and of the trim resistors' 0.01 %, and with C_SW going from 3 to 13, 13 to 3, 5 to 15 and 15 to 5 pF between trim and reading. To the error of each case it adds the quantization bound |e_R| + |(1 - x) e_50 + x e_400| at the measured f_TRI, each e one clock per period, and the residual on the change of C_SW. The bench prints the worst case over all of them as error_after_trim_pct, each resistance's worst, the circuit alone after trim (exact parts, 3 pF at trim and reading, no quantization) and the offset at -40, 27 and 105 C.
+
+Noise comes from ngspice .noise at the loop's operating point at 200 kOhm (`homir/noise.py`), since ngspice has no periodic noise analysis. Each part is referred to the amplifier's input, carried to the duty through the loop and averaged by the 10 ms window's sinc, and the comparators' faster noise enters as edge jitter over the triangle's slope. The triangle generator's thresholds, turns and ramp current are included. The bench fails when a passive part does not give its 4kT R.
+
+The `agreement` bench settles the whole loop on transistors at 50, 200 and 400 kOhm at tt with the search's 0.1 % stop, and compares each duty with the model's from its own operating points.
+
+`homir/trim.py` is the host's side as well: the clock plan of a trim reading (16 conversions over about 1 % of the clock, each step a whole number of clocks plus 1/16 per period), the mean duty of its conversions, the trim line and the conversion of on_count and total_count to Ohm. Its tests model the counter clock by clock, with the triangle free of the clock and locked to it.
 
 ## Results
 
@@ -310,6 +337,8 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 | `make sw-capacitance` | the loop settled at 200 kOhm with 3 and 15 pF on SW, at tt |
 | `make settling` | the settling search from starts 1 % above and 1 % below, at tt |
 | `make recovery`, `make recovery-corners` | the time to a reading within 0.1 % after power-up and after an open or shorted sensor |
+| `make trim-drift` | the whole loop trimmed at 27 C and 1.8 V and read at 100 and 300 kOhm at each corner's temperature and supply, into `doc/trim_drift.md` |
+| `make datasheet REPORT=... RUN_COMMIT=... LABEL=...` | the datasheet's characteristics table and plots from a sign-off run's report |
 
 The configurations are `signoff/homir.toml` (kind models, with every row of the specification and our own rows) and one configuration of kind analog for each drawn cell (`homir_arms`, `homir_pair`, `homir_switch`), which checks its DRC, LVS and extraction and holds one row on that cell alone.
 

@@ -28,6 +28,7 @@ Each entry is a failure met while building the readout, with its cause and the f
 - `set rndseed` in `.spiceinit` does not fix the kit's mismatch draws, while `.option seed=N` does.
 - The w=1 l=4 detector units of the boost carry about 0.6 of the current that their width over length implies, so the first boost gave only 24 V/s. Its output devices were raised to m=4, for about 41 V/s.
 - The first clamp levels sat only 1 to 12 mV outside the taps. The tap-side devices were widened to a 16:1 ratio, and the clamps now hold VCTRL 40 to 50 mV outside the triangle.
+- The error model then put the error after trim at 0.53 % at ff_hot, against 0.5 %. At 105 C and 1.62 V the offset at D = 0.1 was -340 uV, against -84 uV at D = 0.2 and 48 uV at the trim point, which is 0.09 % of reading at 50 kOhm. With the clamps' drains cut the same operating point gave -42 uV, so the low clamp leaked into its boost detector from about 80 mV inside the triangle. Clamp devices of w=0.42 l=20 (about 380 times narrower over length than the tap devices) brought the offset there to -64 uV and the model to 0.46 % at ff_hot, but the power-up deck's operating point at ss_cold, with the supply at zero, then failed every gmin and source stepping and the transient operating point as well. The clamp devices are w=0.5 l=10 (160 times), the offset there is -106 uV, and the power-up operating point converges at tt, ss_cold and ff_hot. The clamps act further outside the triangle than before, which the recovery runs of the new circuit measure.
 
 ## Settled-loop benches
 
@@ -182,3 +183,9 @@ Each entry is a failure met while building the readout, with its cause and the f
 - A comment in the counter claimed that a stopped triangle gives a flagged reading every 21 ms. The testbench's stopped-triangle case gave one flagged reading (total 1 048 575 at 20.974 ms) and then none, because after an overflow the counter waits for the next falling edge of TRI. The logic is kept, since the flag stays latched with the counts, and the comment now says one reading.
 - A cycle model woken at every clock doubled the testbench's CPU time, about 4 to 6 us of Icarus time per clock over 4.3 million clocks, 2.1 million of them in the two overflow conversions. The model now wakes at each PWM or TRI edge and takes the samples of every clock edge since the last one at once.
 - The stock flow's final report reads the extracted parasitics into its first corner only. Its own worst hold slack was 0.0988 ns where OpenSTA with the fast Liberty alone gave 0.1037 ns, and with the corners swapped the error moved to the slow setup slack (7.2133 against 7.4012 ns). `flow/run.py` therefore times each corner in its own session and fails when the flow's figures and these disagree by more than 25 ps.
+
+## Error model
+
+- The first model deck for the switch cell ran the whole netlist under a fixed PWM from SNS started at mid-supply, and gave 0.1 % of reading per pF between 3 and 15 pF, ten times what the precharge bench reads. It was not debugged. The model bench runs the precharge deck itself on the corner's header and cells.
+- The triangle deck's operating point failed every gmin and source stepping and fell back to a transient operating point, which took a third of its CPU time. The deck held TRIV at mid-supply through a source that let go after 1 us, and the operating point converged at once. In one mismatch sample at ff_hot the latch then settled half-set between the taps, and TRIV moved 1.4 mV in 0.2 ms, so no period ended. TRIV is now held below VLO for the operating point, which sets the latch to rise.
+- The model's first offsets came from operating points at the sign-off's reltol of 1e-4, which leaves V(SNS) about 90 uV loose, as much as the offsets being read. The operating-point deck runs at 1e-5. At 1e-6 and 1e-7 the operating point at -40 C and 1.98 V failed.
