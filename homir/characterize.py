@@ -12,6 +12,8 @@ from homir.ngspice import SimulationError, error_lines
 
 DUTIES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)  # servo points of the operating-point deck, evenly spaced
 MAX_LINES = 10000  # of an ngspice log that is read
+TRIANGLE_STOP = 0.4e-3  # s, two top turns after the release at every corner
+TRIANGLE_LONG_STOP = 1.0e-3  # s, for a triangle that starts late
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 BOARD = """
@@ -60,8 +62,11 @@ class OperatingPoint:
         return self.sense(duty) - self.va
 
 
-def run(deck, folder, name):
-    """Run a deck in batch ngspice and return what it printed as name = value."""
+def run(deck, folder, name, excused=None):
+    """Run a deck in batch ngspice and return what it printed as name = value.
+
+    excused matches error lines that the caller handles itself, such as measures that may not find their event.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = (folder / f"{name}.sp").resolve()
@@ -71,7 +76,7 @@ def run(deck, folder, name):
     with log.open("w") as output:
         status = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     lines = log.read_text(errors="replace").splitlines()[:MAX_LINES]
-    errors = error_lines(lines)
+    errors = [line for line in error_lines(lines) if not (excused and re.search(excused, line))]
     if status.returncode or errors:
         raise SimulationError(f"{path}: {errors[0] if errors else f'ngspice exited with {status.returncode}'}")
     return printed(lines, path)
@@ -183,8 +188,9 @@ def operating_points(folder, conditions, duties=DUTIES):
 
 # TRIANGLE FREQUENCY
 
-def triangle_deck(conditions, stop=0.4e-3, settle=0.0):
+def triangle_deck(conditions, stop=None, settle=0.0):
     """The triangle generator running on its own, the loop's other blocks held still."""
+    stop = stop or TRIANGLE_STOP
     deck = preamble("homir model triangle frequency")
     deck += """.option chgtol=1e-17
 """ + BOARD + """
@@ -212,19 +218,31 @@ CTRI tri 0 20f
                   f"let half_level = {condition.vdd / 2:g}",
                   f"meas tran c{index}_first when v(tri)=$&half_level fall=1 td={settle:g}",
                   f"meas tran c{index}_last when v(tri)=$&half_level fall=2 td={settle:g}",
-                  f"let c{index}_f_tri = 1/(c{index}_last - c{index}_first)",
-                  f"print c{index}_f_tri", "destroy all"]
+                  "destroy all"]
     return deck + control(lines)
 
 
 def triangle_frequencies(folder, conditions):
-    values = run(triangle_deck(conditions), folder, "triangle")
+    """f_TRI at each condition. A condition whose triangle starts too late for the short run gets a longer one."""
     frequencies = {}
-    for index, condition in enumerate(conditions):
-        frequency = take(values, f"c{index}_f_tri", f"triangle at {condition.temp:g} C, {condition.vdd:g} V")
-        if not 2e3 < frequency < 10e3:
-            raise SimulationError(f"triangle at {condition.temp:g} C, {condition.vdd:g} V runs at {frequency} Hz")
-        frequencies[condition] = frequency
+    pending = list(conditions)
+    for stop, name in ((TRIANGLE_STOP, "triangle"), (TRIANGLE_LONG_STOP, "triangle_long")):
+        if not pending:
+            break
+        values = run(triangle_deck(pending, stop=stop), folder, name, excused=r"^Error: measure\s+c\d+_(first|last)\s")
+        late = []
+        for index, condition in enumerate(pending):
+            first, last = values.get(f"c{index}_first"), values.get(f"c{index}_last")
+            if first is None or last is None:
+                late.append(condition)
+                continue
+            frequency = 1 / (last - first)
+            if not 2e3 < frequency < 10e3:
+                raise SimulationError(f"triangle at {condition.temp:g} C, {condition.vdd:g} V runs at {frequency} Hz")
+            frequencies[condition] = frequency
+        pending = late
+    if pending:
+        raise SimulationError("no whole triangle period at " + ", ".join(f"{c.temp:g} C, {c.vdd:g} V" for c in pending))
     return frequencies
 
 

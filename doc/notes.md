@@ -189,3 +189,4 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The first model deck for the switch cell ran the whole netlist under a fixed PWM from SNS started at mid-supply, and gave 0.1 % of reading per pF between 3 and 15 pF, ten times what the precharge bench reads. It was not debugged. The model bench runs the precharge deck itself on the corner's header and cells.
 - The triangle deck's operating point failed every gmin and source stepping and fell back to a transient operating point, which took a third of its CPU time. The deck held TRIV at mid-supply through a source that let go after 1 us, and the operating point converged at once. In one mismatch sample at ff_hot the latch then settled half-set between the taps, and TRIV moved 1.4 mV in 0.2 ms, so no period ended. TRIV is now held below VLO for the operating point, which sets the latch to rise.
 - The model's first offsets came from operating points at the sign-off's reltol of 1e-4, which leaves V(SNS) about 90 uV loose, as much as the offsets being read. The operating-point deck runs at 1e-5. At 1e-6 and 1e-7 the operating point at -40 C and 1.98 V failed.
+- In four of the eight mismatch samples at ss_cold, the triangle released at -40 C and 1.98 V sat near its hold level for about 0.3 ms before it began to rise, so the 0.4 ms run saw no whole period. The cause was not found. A condition without two top turns in the short run now gets a 1 ms run of its own, and the bench fails only when that one also lacks them.
