@@ -153,6 +153,13 @@ class Run:
         if not self.verdict or not isinstance(self.spec, dict):
             raise ReportError(f"{report} holds no verdict or no spec check")
         self.items = {item["name"]: item for item in self.spec.get("items", [])}
+        # Stretch rows gate nothing, so the sign-off reports them as notes and not as items.
+        for note in self.spec.get("notes", []):
+            found = re.match(r"stretch row (\w+), (met|missed) (.*)$", note)
+            if found:
+                name, verdict, text = found.groups()
+                self.items[name] = {"name": name, "status": "pass" if verdict == "met" else "stretch missed",
+                                    "text": text}
         self.drawn = results.drawn_cells(config)
         self.library = set(tomllib.loads(config.read_text()).get("library", {}).get("cells", []))
         self.values = self._values(self.folder / "spec" / "values.csv")

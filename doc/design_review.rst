@@ -275,7 +275,9 @@ covers a case is not built yet, the row says so and the case is listed in
        mismatch samples end at 1.2 ms.
      - The README's bench times from the final run: commit 6f7c6b7, with the counter,
        took 81.8 minutes on two cores beside a run on the other six, 28.4 minutes on
-       those six, and 27.3 minutes on all eight alone.
+       those six, and 27.3 minutes on all eight alone. Commit 2f83605, with the model and
+       agreement benches, took 38.2 minutes on all eight cores alone and about 268
+       CPU-minutes, over both limits, which ``signoff/pending`` lists.
    * - G8
      - The precharge gate held off in the top stood from SW to ground with 1 V across
        it and drew charge from SW at 105 C, about -0.14 % of reading after trim.
