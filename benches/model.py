@@ -71,8 +71,8 @@ def main():
         supply, c_trim, c_read, _ = case
         lines.append(f"* {label(sensor)}: {value * 100:+.4f} % at {supply:g} V, C_SW {c_trim * 1e12:.0f} to "
                      f"{c_read * 1e12:.0f} pF")
-    sensor, value = model.worst(errors)
-    print(f"error_after_trim_pct = {abs(value) * 100:.4f}")
+    _, worst = model.worst(errors)
+    print(f"error_after_trim_pct = {abs(worst) * 100:.4f}")
     for sensor, value in errors.items():
         print(f"error_{label(sensor)}_pct = {abs(value) * 100:.4f}")
     print("\n".join(lines))

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from homir.loopgain import C_LOAD, R_REF
-from homir.trim import CLOCK, CONVERSIONS, TRIM_HIGH, TRIM_LOW, TRIM_TEMPERATURE, TRIM_TOLERANCE, TRIM_VDD
+from homir.trim import (CLOCK, TRIM_HIGH, TRIM_LOW, TRIM_TEMPERATURE, TRIM_TOLERANCE, TRIM_VDD, locked_bound,
+                        trim_bound)
 
 # BOARD
 R_REF_TOLERANCE = 1e-3
@@ -109,21 +110,11 @@ def reading_error(sensor, low_duty, high_duty, read_duty):
 
 # QUANTIZATION
 
-def clock_bound(f_tri, clock=CLOCK):
-    """Ohm, one clock per triangle period."""
-    return R_REF * f_tri / clock
-
-
-def trim_reading_bound(f_tri, clock=CLOCK, conversions=CONVERSIONS):
-    """Ohm, a trim reading: the larger of the locked bound and the free one over the stepped clocks."""
-    return max(clock_bound(f_tri, clock), clock_bound(f_tri, clock) / conversions)
-
-
 def quantization(sensor, f_read, f_trim, clock=CLOCK):
     """Fraction of reading, |e_R| + |(1 - x) e_50 + x e_400| with x placing R between the trim points."""
     place = (sensor - TRIM_LOW) / (TRIM_HIGH - TRIM_LOW)
-    trim = trim_reading_bound(f_trim, clock)
-    return (clock_bound(f_read, clock) + abs((1 - place) * trim + place * trim)) / sensor
+    trim = trim_bound(f_trim, clock)
+    return (locked_bound(f_read, clock) + abs((1 - place) * trim + place * trim)) / sensor
 
 
 # SW PIN

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from homir import cells, loopgain
+from homir.characterize import SPICEINIT
 from homir.loopgain import C_LOAD, R_REF
 from homir.ngspice import error_lines
 
@@ -433,7 +434,6 @@ option temp={temp:.6g}
 """
 
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 OUTPUTS = ("start.raw", "op.raw", "ac.raw", "loop_noise.raw", "slicer_noise.raw", "top_noise.raw", "ramp_noise.raw",
            "bottom_noise.raw")
 

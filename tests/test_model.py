@@ -7,6 +7,7 @@ from homir import model
 from homir.characterize import printed, take
 from homir.model import Block, ModelError, Parts
 from homir.ngspice import SimulationError
+from homir.trim import locked_bound, trim_bound
 
 
 def ideal(vdd=1.8, temp=27.0, f_tri=5e3, offset=0.0, r_on=0.0, off_current=0.0):
@@ -22,11 +23,11 @@ def entry(**changes):
 # QUANTIZATION
 
 def test_clock_bound_is_50_ohm_at_5_khz_and_50_mhz():
-    assert model.clock_bound(5e3, 50e6) == pytest.approx(50.0, rel=1e-12)
+    assert locked_bound(5e3, 50e6) == pytest.approx(50.0, rel=1e-12)
 
 
 def test_trim_readings_take_the_locked_bound():
-    assert model.trim_reading_bound(5e3, 50e6) == pytest.approx(50.0, rel=1e-12)
+    assert trim_bound(5e3, 50e6) == pytest.approx(50.0, rel=1e-12)
 
 
 def test_bound_at_50_kohm_is_0_2_percent():
