@@ -120,7 +120,7 @@ These are from the run of commit 6f7c6b7. The drawn cells have not changed since
 
 ![Loop gain and phase margin](doc/loop_margin.png)
 
-The plot is made by `doc/plots.py` from the loop bench's AC data at tt, and the table below by `doc/results.py` from `spec/values.csv` of the run it names. Every row of the readout on transistors is met at each of its corners, with the precharge in the top and the diode divider. The precharge rows precharge_per_pf and precharge_ramp_lag miss by design with the short gate, as `signoff/pending` explains, while the buffer's own residual (precharge_residual) is met at every corner and in every mismatch sample.
+The plot is made by `doc/plots.py` from the loop bench's AC data at tt, and the table below by `doc/results.py` from `spec/values.csv` of the run it names. Every row of the readout on transistors is met at each of its corners, with the precharge in the top and the diode divider. The ripple row's bench takes only the first two periods after the ripple starts from a settled loop, and at ss_cold later two-period windows fail the 0.2 % row, as `signoff/pending` says. The precharge rows precharge_per_pf and precharge_ramp_lag miss by design with the short gate, as `signoff/pending` explains, while the buffer's own residual (precharge_residual) is met at every corner and in every mismatch sample.
 
 The wall time of a bench runs from its netlist to the last file it wrote. The settled-loop benches and the start-up bench print their own CPU minutes, their searches and windows in other processes included. The sign-off records no CPU time for a deck, so a deck's CPU column repeats its wall time, which overstates it while more simulations than cores share the machine.
 

@@ -167,7 +167,7 @@ From `signoff run signoff/homir.toml` at commit 2f83605 (bash .ci/run on a clean
 | Reading before trim at 200 kOhm | D R_ref / R_sen, settled loop | 1.00010 | 1.00010 | 1.00135 |  |  | extracted core (tt, ss_cold, ff_hot) |
 | RMS code noise | 200 kOhm, one conversion, quantization excluded |  | 21.4 | 24.7 | Ohm | <= 150 Ohm, stretch <= 60 Ohm | model, estimated from .noise (tt, ss_cold, ff_hot) |
 | Code change with supply | 200 kOhm, 1.62 to 1.98 V |  | 0.0669 | 0.0669 | % of reading | <= 0.3 % | extracted core (tt, ss_cold, ff_hot) |
-| Code shift under supply ripple | 200 kOhm, 100 mV peak-to-peak 1 MHz square, two periods |  | 0.0174 | 0.0185 | % of reading | <= 0.2 % | extracted core (tt, ss_cold) |
+| Code shift under supply ripple | 200 kOhm, 100 mV peak-to-peak 1 MHz square, first two periods after the ripple starts from a settled loop |  | 0.0174 | 0.0185 | % of reading | <= 0.2 % | extracted core (tt, ss_cold) |
 | Reading change with SW capacitance | 3 to 15 pF, worst of 50 and 400 kOhm |  | 0.0095 | 0.0099 | % of reading per pF |  | schematic (tt, ss_cold, ff_hot) |
 | Loop phase margin | 50 to 400 kOhm | 57.4 | 58.6 |  | deg | >= 45 deg | model, loop gain from transistor AC (tt, ss_cold, ff_hot) |
 | Triangle frequency | 1.62 to 1.98 V | 4.13 | 4.98 | 6.08 | kHz |  | schematic (tt, ss_cold, ff_hot) |
@@ -182,6 +182,8 @@ Rows of this table that the run did not pass:
 
 - error_after_trim_stretch: stretch missed, on the schematic: 0.4633 % (at most 0.25) at ff_hot; 3 values from 0.3188 to 0.4633, 3 outside
 <!-- end of characteristics -->
+
+At ss_cold the shift grows over the milliseconds after the ripple starts, as the triangle's lower threshold drifts, and later two-period windows fail the 0.2 % row.
 
 The table and the three plots below are written by `doc/datasheet.py` from the report of one sign-off run. The error after trim against resistance shows the corners as thick lines and the mismatch samples as thin ones.
 
