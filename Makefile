@@ -6,7 +6,7 @@ CORNER ?= tt
 
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: sim test pytest signoff layout layout-plot bench counter flow crossings sw-capacitance settling recovery recovery-corners trim-drift datasheet lock clean
+.PHONY: sim test pytest signoff layout layout-plot bench counter flow crossings sw-capacitance settling ripple-windows ripple-windows-tt ripple-windows-ss_cold recovery recovery-corners trim-drift datasheet lock clean
 
 # whole readout from power-up at the typical corner
 sim:
@@ -51,6 +51,14 @@ sw-capacitance: layout
 # the settling search from starts 1 % above and below, at tt
 settling: layout
 	signoff sim sweeps/sweeps.toml settling --corner tt --out build/signoff/sweeps_settling
+
+# every two-period window over 17 ms after the supply ripple starts, against a quiet run, at
+# tt and ss_cold side by side (make -j2 ripple-windows)
+RIPPLE_WINDOWS := ripple-windows-tt ripple-windows-ss_cold
+ripple-windows: $(RIPPLE_WINDOWS)
+
+$(RIPPLE_WINDOWS): layout
+	signoff sim sweeps/sweeps.toml ripple_windows --corner $(@:ripple-windows-%=%) --out build/signoff/sweeps_$(subst -,_,$@)
 
 # time to a valid reading after power-up and after an open or shorted sensor
 recovery:

@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import math
 import multiprocessing
 import os
 import resource
@@ -10,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from homir.loop import LEAD, Board, Runner, environment_vdd, workers  # noqa: E402
+from homir.loop import LEAD, Board, Runner, cost, environment_vdd, run_in_process, workers  # noqa: E402
 from homir.loopgain import R_REF  # noqa: E402
 from homir.figures import relative_change, worst_shift  # noqa: E402
 from homir.settle import settle  # noqa: E402
@@ -24,6 +25,14 @@ RIPPLE_PHASES = (0.0, 0.25, 0.5, 0.75)  # of a ripple cycle
 RIPPLE_PERIODS = 2
 RIPPLE_STEP = 0.1e-6  # two points on each half cycle of the ripple
 RIPPLE_CORNERS = ("tt", "ss_cold")  # where the ripple row is judged
+
+# The ripple followed from its onset, window by window. At ss_cold the triangle's taps
+# relax over about 8 ms, so the shift of a window keeps growing long after the first two
+# periods. The ripple runs at exactly 1 MHz, free of the triangle, and each run takes
+# two windows.
+RIPPLE_CYCLE = 1e-6
+FOLLOW = 17e-3  # s after the onset
+CHUNK = 4  # periods a run
 
 # Stops of the search, as the update and the window's agreement in parts of the duty,
 # and the periods of each search run. Rows on the difference of two settled duties need
@@ -156,6 +165,59 @@ def settled_loop(vdd, corner):
     print(f"code_shift_pct = {worst_shift(shifts):.6f}")
 
 
+def ripple_windows(vdd):
+    """Every two-period window from the ripple's onset against the same window of a quiet run from the same state."""
+    runner, result = settled(Board(vdd, SENSOR), "settle", stop=COARSE_STOP)
+    report("settled", result)
+    start = {name: volts for name, volts in runner.log[-1].state.items() if name != "vsup"}
+    period = float(np.mean(runner.log[-1].reading.lengths))
+    chunks = math.ceil(FOLLOW / (CHUNK * period))
+    states, periods, onsets = {}, {}, {}
+    for name in ("quiet", "ripple"):
+        folder(name).mkdir(parents=True, exist_ok=True)
+        states[name], periods[name], onsets[name] = start, period, 0.0
+
+    shifts, starts = [], []
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers(2), mp_context=context) as pool:
+        for chunk in range(chunks):
+            # The ripple goes on at its own phase from each run's first instant.
+            boards = {"quiet": Board(vdd, SENSOR, step=RIPPLE_STEP),
+                      "ripple": Board(vdd, SENSOR, ripple=(RIPPLE_CYCLE, -(onsets["ripple"] % RIPPLE_CYCLE)),
+                                      step=RIPPLE_STEP)}
+            futures = {name: pool.submit(run_in_process, board, folder(name) / f"chunk{chunk + 1}.sp", runner.netlist,
+                                         states[name], CHUNK, 1.02, periods[name], False, LEAD / 2)
+                       for name, board in boards.items()}
+            records = {name: future.result() for name, future in futures.items()}
+
+            for pair in range(CHUNK // 2):
+                periods_of_window = slice(2 * pair, 2 * pair + 2)
+                duty = {name: record.reading.on_times[periods_of_window].sum()
+                        / record.reading.lengths[periods_of_window].sum() for name, record in records.items()}
+                shift = (duty["ripple"] - duty["quiet"]) / duty["quiet"] * 100
+                starts.append(onsets["ripple"] + records["ripple"].reading.starts[2 * pair])
+                shifts.append(shift)
+                print(f"* window {len(shifts)} from {starts[-1] * 1e3:.3f} ms: quiet {duty['quiet']:.8f}, "
+                      f"ripple {duty['ripple']:.8f}, shift {shift:+.5f} %", flush=True)
+            tap = {node: (records["ripple"].state[f"xdut.{node}"] - records["quiet"].state[f"xdut.{node}"]) * 1e3
+                   for node in ("vlo", "vhi")}
+            bottom = (records["ripple"].levels[0] - records["quiet"].levels[0]) * 1e3
+            print(f"* run {chunk + 1}: VLO {tap['vlo']:+.4f} mV, VHI {tap['vhi']:+.4f} mV, bottom turn "
+                  f"{bottom:+.4f} mV against the quiet run, ripple run{cost(records['ripple'])}", flush=True)
+
+            for name, record in records.items():
+                states[name] = {node: volts for node, volts in record.state.items() if node != "vsup"}
+                periods[name] = float(np.mean(record.reading.lengths))
+                onsets[name] += record.reading.starts[-1] - LEAD
+
+    worst = int(np.argmax(np.abs(shifts)))
+    print(f"windows = {len(shifts)}")
+    print(f"followed_ms = {onsets['ripple'] * 1e3:.3f}")
+    print(f"first_shift_pct = {abs(shifts[0]):.6f}")
+    print(f"worst_window_ms = {starts[worst] * 1e3:.3f}")
+    print(f"code_shift_pct = {worst_shift(shifts):.6f}")
+
+
 def sw_capacitance(vdd):
     """The settled duty with the least and the most SW capacitance of a battery-pack cable."""
     boards = {name: Board(vdd, SENSOR, sw_capacitance=farads) for name, farads in (("sw3p", 3e-12), ("sw15p", 15e-12))}
@@ -177,13 +239,15 @@ NICE = 5
 def main():
     os.nice(NICE)
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("settled", "settling", "supply", "sw_capacitance"))
+    parser.add_argument("bench", choices=("settled", "settling", "supply", "sw_capacitance", "ripple_windows"))
     bench = parser.parse_args().bench
     vdd = environment_vdd()
     if bench == "settled":
         settled_loop(vdd, os.environ.get("SIGNOFF_CORNER", ""))
     elif bench == "settling":
         settling(vdd)
+    elif bench == "ripple_windows":
+        ripple_windows(vdd)
     elif bench == "supply":
         supply(environment_vdd("SIGNOFF_VDD_LO"), environment_vdd("SIGNOFF_VDD_HI"))
     else:
