@@ -13,11 +13,12 @@ INSTANCES = (
     ("XVAF", ("VA", "VSS"), "homir_vafilter"),
     ("XSW", ("SW", "PH", "PHB", "PRE", "PREB", "VPRE", "VDD", "VSS"), "homir_switch"),
     ("XPB", ("SNS", "VPRE", "VPRE", "PRE", "NBIAS", "VDD", "VSS"), "homir_prebuf"),
-    ("XAMP", ("SNS", "VA", "VCTRL", "VHI", "VLO", "NBIAS", "PBIAS", "VDD", "VSS"), "homir_amp"),
+    ("XAMP", ("SNS", "VA", "VCTRL", "CHI", "CLO", "NBIAS", "PBIAS", "VDD", "VSS"), "homir_amp"),
     ("XCMP", ("VCTRL", "TRIV", "CMP", "NBIAS", "PBIAS", "VDD", "VSS"), "homir_comp"),
     ("XDRV", ("CMP", "PH", "PHB", "PWM", "PRE", "PREB", "VDD", "VSS"), "homir_driver"),
     ("XDIV", ("VHI", "VLO", "VDD", "VSS"), "homir_divider"),
     ("XTWG", ("VHI", "VLO", "TRIV", "TRI", "NBIAS", "PBIAS", "VDD", "VSS"), "homir_twg"),
+    ("XCREF", ("CHI", "CLO", "VDD", "VSS"), "homir_clampref"),
 )
 
 
@@ -46,11 +47,12 @@ PORTS = {
     "homir_vafilter": ("homir_vafilter", ("VA", "VSS")),
     "homir_switch": ("homir_switch", ("SW", "PH", "PHB", "PRE", "PREB", "VPRE", "VDD", "VSS")),
     "homir_prebuf": ("homir_prebuf", ("SNS", "VPRE", "FB", "PRE", "NBIAS", "VDD", "VSS")),
-    "homir_amp": ("homir_amp", ("INP", "INN", "OUT", "VHI", "VLO", "NBIAS", "PBIAS", "VDD", "VSS")),
+    "homir_amp": ("homir_amp", ("INP", "INN", "OUT", "CHI", "CLO", "NBIAS", "PBIAS", "VDD", "VSS")),
     "homir_comp": ("homir_comp", ("INP", "INN", "OUT", "NBIAS", "PBIAS", "VDD", "VSS")),
     "homir_driver": ("homir_driver", ("IN", "PH", "PHB", "PWM", "PRE", "PREB", "VDD", "VSS")),
     "homir_divider": ("homir_divider", ("VHI", "VLO", "VDD", "VSS")),
     "homir_twg": ("homir_twg", ("VHI", "VLO", "TRIV", "TRI", "NBIAS", "PBIAS", "VDD", "VSS")),
+    "homir_clampref": ("homir_clampref", ("CHI", "CLO", "VDD", "VSS")),
 }
 
 

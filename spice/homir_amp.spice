@@ -1,5 +1,5 @@
 * homir_amp
-.subckt homir_amp INP INN OUT VHI VLO NBIAS PBIAS VDD VSS
+.subckt homir_amp INP INN OUT CHI CLO NBIAS PBIAS VDD VSS
 
 * INPUT PAIR
 * 30 nA, the PBIAS unit at a third of its width over length
@@ -78,15 +78,15 @@ XMB10 miller boost_up VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 m=4 mult=4 ad=0
 
 * CLAMPS
 * Each pair feeds a boost detector, so it reaches the miller node only after it has
-* overcome that detector's own bias. The tap device is 160 times wider over length
+* overcome that detector's own bias. The level device is 160 times wider over length
 * than the clamp device. With 16 times, the low clamp leaked into its detector at 105 C
 * from inside the triangle and moved the offset at D = 0.1 by 0.3 mV.
 XMCH1 boost_up stage2 clamp_hi VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCH2 VDD VHI clamp_hi VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCH2 VDD CHI clamp_hi VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 40 nA, the NBIAS unit at a third of its width over length
 XMCH3 clamp_hi NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCL1 boost_dn stage2 clamp_lo VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCL2 VSS VLO clamp_lo VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCL2 VSS CLO clamp_lo VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 30 nA
 XMCL3 clamp_lo PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -30,6 +30,8 @@ The sign-off is `signoff`, the project's sign-off command, which must be install
 
 The error amplifier integrates SNS against the ratio node VA. Its output VCTRL is compared with a 5 kHz triangle that spans VDD/4 to 3 VDD/4, and the comparator's output drives a transmission gate from SW to ground. At balance no average current flows into SNS, so D = R_sen / R_ref. The counter reads D as on-clocks over total clocks of a 50 MHz clock across whole triangle periods.
 
+The amplifier clamps VCTRL just outside the triangle's span, so that the loop winds back quickly after power-up or an open or shorted sensor. The clamps take their levels from homir_clampref, a second chain of four diode-connected pfets, so that the thresholds' taps carry only the inputs of the triangle's comparators and of its current reference.
+
 | Port | Direction | Function |
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
@@ -48,7 +50,7 @@ The error amplifier integrates SNS against the ratio node VA. Its output VCTRL i
 | valid | output | counter: high for one clock when both counts are new |
 | overflow | output | counter: the last conversion's total saturated, latched with the counts |
 
-Each cell is one hand-written subcircuit in `spice/`. The leaf cells (homir_bias, homir_arms, homir_vafilter, homir_switch, homir_driver, homir_prebuf, homir_pair, homir_comp, homir_divider) are listed in the sign-off configuration, and the benches include their parents (homir_amp, homir_twg and the top, homir).
+Each cell is one hand-written subcircuit in `spice/`. The leaf cells (homir_bias, homir_arms, homir_vafilter, homir_switch, homir_driver, homir_prebuf, homir_pair, homir_comp, homir_divider, homir_clampref) are listed in the sign-off configuration, and the benches include their parents (homir_amp, homir_twg and the top, homir).
 
 Each time the switch opens, the SW pin's 3 to 15 pF of pin and cable capacitance must charge to V(SNS). Through the thermistor alone that would take 0.25 % of reading per pF from SNS, and trim removes it only for the wiring present at trim. The driver therefore closes a precharge gate from VPRE onto SW a gate delay after the switch opens (0.4 to 0.8 ns over the corners) and opens it again about 1 us later (0.8 to 1.3 us), as the precharge bench measured them on the schematic at tt, ss_cold and ff_hot in the run of commit 6f7c6b7 named below. VPRE comes from homir_prebuf, a buffer of SNS that is boosted only around that pulse. The gap acts as on-time, about 2.5 Ohm per ns at 5 kHz. After the gate opens, SW still follows the SNS ramp through the thermistor for the rest of the off-time, which takes (1 - D) C_SW / C_L of the reading (0.009 % per pF at 50 kOhm). That term does not drift with temperature or supply and is left to the model.
 
@@ -116,7 +118,7 @@ The drawn cells' own configurations each ended in SIGNOFF PASS in the same run: 
 | homir_switch | on-resistance near 0.1 V | <= 60 Ohm | 27.8 to 34.6 Ohm | 286.5 um2 | 92.2 fF |
 | homir_switch | on-resistance drift from 27 C | <= 10 Ohm | 0 to 8.8 Ohm | | |
 
-These are from the run of commit 6f7c6b7. The drawn cells have not changed since, and their configurations passed again in the run of commit 2f83605 that the table further down comes from. Each row is simulated on its cell's extraction (the sign-off's label: layout). The pair's 0.55 pF of n-well from BODY to VSS lands on the amplifier's tail node. The whole IP is estimated at about 0.35 mm2: its netlist holds 0.188 mm2 of MIM plates, 0.036 mm2 of resistor bodies and 0.013 mm2 of gate area, and the drawn cells take about twice their devices' area.
+These are from the run of commit 6f7c6b7. The drawn cells have not changed since, and their configurations passed again in the run of commit 2f83605 that the table further down comes from. Each row is simulated on its cell's extraction (the sign-off's label: layout). The pair's 0.55 pF of n-well from BODY to VSS lands on the amplifier's tail node. The whole IP is estimated at about 0.35 mm2: its netlist holds 0.205 mm2 of MIM plates, 0.032 mm2 of resistor bodies and 0.014 mm2 of gate area, and the drawn cells take about twice their devices' area.
 
 ![Loop gain and phase margin](doc/loop_margin.png)
 

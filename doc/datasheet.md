@@ -222,6 +222,6 @@ The three drawn cells of the analog core, from the bounding boxes of their GDS (
 | homir_switch | 18.22 | 15.73 | 287 |
 | total | | | 30 421 |
 
-The rest of the core is not drawn yet. Its netlist holds 0.203 mm2 of MIM capacitor plates, 0.032 mm2 of resistor bodies and 0.014 mm2 of gate area, so we expect the whole analog core near 0.3 mm2, dominated by the MIM capacitors. The counter's standard-cell area is given in the table above from the flow's run.
+The rest of the core is not drawn yet. Its netlist holds 0.205 mm2 of MIM capacitor plates, 0.032 mm2 of resistor bodies and 0.014 mm2 of gate area, so we expect the whole analog core near 0.3 mm2, dominated by the MIM capacitors. The counter's standard-cell area is given in the table above from the flow's run.
 
 ![homir_arms](homir_arms.png) ![homir_pair](homir_pair.png) ![homir_switch](homir_switch.png)
