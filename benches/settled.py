@@ -26,10 +26,10 @@ RIPPLE_PERIODS = 2
 RIPPLE_STEP = 0.1e-6  # two points on each half cycle of the ripple
 RIPPLE_CORNERS = ("tt", "ss_cold")  # where the ripple row is judged
 
-# The ripple followed from its onset, window by window. At ss_cold the triangle's taps
-# relax over about 8 ms, so the shift of a window keeps growing long after the first two
-# periods. The ripple runs at exactly 1 MHz, free of the triangle, and each run takes
-# two windows.
+# The ripple followed from its onset, window by window. A shift that builds up as slow
+# nodes move, such as the taps, which relax over about 8 ms at ss_cold, shows only in
+# later windows. The ripple runs at exactly 1 MHz, free of the triangle, and each run
+# takes two windows.
 RIPPLE_CYCLE = 1e-6
 FOLLOW = 17e-3  # s after the onset
 CHUNK = 4  # periods a run

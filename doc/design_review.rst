@@ -9,7 +9,8 @@ read again (F1 to F5, P1 to P5). The corners-and-core work was read as netlists,
 benches, configuration and pending list, and its CI was run on a clean clone (G1 to G8),
 and the fixes to the plan were read once more (Q1 to Q4). The counter's sequences were
 worked through against the plan when it was written (C1). The error model found two
-more (M1, M2) when it first ran. Each row gives the failing
+more (M1, M2) when it first ran, and the supply ripple followed window by window one
+(W1). Each row gives the failing
 case, its severity, the fix and the test or run that covers it. Where the part that
 covers a case is not built yet, the row says so and the case is listed in
 ``signoff/pending``.
@@ -340,3 +341,8 @@ covers a case is not built yet, the row says so and the case is listed in
      - The model's triangle deck holds TRIV below VLO for the operating point, which sets
        the latch to rise, and lets go after 1 us.
      - The model bench in its sixteen mismatch samples.
+   * - W1
+     - Under ripple at ss_cold VLO fell 1.4 mV over 15 ms, and later windows passed 0.2 %.
+     - breaks a row
+     - The VCTRL clamps take their levels from a diode chain of their own.
+     - ``make ripple-windows`` at tt and ss_cold.

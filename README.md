@@ -122,7 +122,7 @@ These are from the run of commit 6f7c6b7. The drawn cells have not changed since
 
 ![Loop gain and phase margin](doc/loop_margin.png)
 
-The plot is made by `doc/plots.py` from the loop bench's AC data at tt, and the table below by `doc/results.py` from `spec/values.csv` of the run it names. Every row of the readout on transistors is met at each of its corners, with the precharge in the top and the diode divider. The ripple row's bench takes only the first two periods after the ripple starts from a settled loop, and at ss_cold later two-period windows fail the 0.2 % row, as `signoff/pending` says. The precharge rows precharge_per_pf and precharge_ramp_lag miss by design with the short gate, as `signoff/pending` explains, while the buffer's own residual (precharge_residual) is met at every corner and in every mismatch sample.
+The plot is made by `doc/plots.py` from the loop bench's AC data at tt, and the table below by `doc/results.py` from `spec/values.csv` of the run it names. Every row of the readout on transistors is met at each of its corners, with the precharge in the top and the diode divider. The ripple row's bench takes the first two periods after the ripple starts from a settled loop. Every two-period window over the 17 ms after the onset is followed by `make ripple-windows`, outside CI, whose worst window read 0.0248 % at tt and 0.0252 % at ss_cold on the circuit of commit c2a243b (below). The precharge rows precharge_per_pf and precharge_ramp_lag miss by design with the short gate, as `signoff/pending` explains, while the buffer's own residual (precharge_residual) is met at every corner and in every mismatch sample.
 
 The wall time of a bench runs from its netlist to the last file it wrote. The settled-loop benches and the start-up bench print their own CPU minutes, their searches and windows in other processes included. The sign-off records no CPU time for a deck, so a deck's CPU column repeats its wall time, which overstates it while more simulations than cores share the machine.
 
@@ -367,6 +367,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 | `make crossings` | each block's shortest bench at the crossings of the ranges, into `doc/crossings.md` |
 | `make sw-capacitance` | the loop settled at 200 kOhm with 3 and 15 pF on SW, at tt |
 | `make settling` | the settling search from starts 1 % above and 1 % below, at tt |
+| `make -j2 ripple-windows` | every two-period window over 17 ms after a 1 MHz supply ripple starts, against a quiet run from the same settled state, at tt and ss_cold |
 | `make recovery`, `make recovery-corners` | the time to a reading within 0.1 % after power-up and after an open or shorted sensor |
 | `make trim-drift` | the whole loop trimmed at 27 C and 1.8 V and read at 100 and 300 kOhm at each corner's temperature and supply, into `doc/trim_drift.md` |
 | `make datasheet REPORT=... RUN_COMMIT=... LABEL=...` | the datasheet's characteristics table and plots from a sign-off run's report |
@@ -387,6 +388,8 @@ These runs take longer than CI allows, so they are make targets. Each row names 
 |---|---|---|---|
 | `make sw-capacitance` | commit 960af96, precharge in the top, diode divider | with 3 pF on SW the loop settled at a duty of 0.39993640 and with 15 pF at 0.39964908, 0.0719 % apart or 0.0060 % of reading per pF | 60 |
 | `make sw-capacitance` | commit 7013cea, precharge gate held off | 0.39680435 and 0.38460090, 3.12 % apart or 0.26 % of reading per pF | 20 |
+| `make ripple-windows` | commit 3fa65f1, clamps on the thresholds' taps | at ss_cold the shift grew from 0.004 % in the first window to 0.2006 % in the window from 14.6 ms, above the 0.2 % row, with VLO 1.4 to 1.5 mV below the quiet run's from 15 ms on | 66 |
+| `make ripple-windows` | commit c2a243b, clamps on their own diode chain | worst window 0.0248 % at tt (from 15.7 ms) and 0.0252 % at ss_cold (from 17.0 ms) over 44 and 36 windows, VLO within 0.03 mV of the quiet run's | 63 and 64 |
 | `make settling` | commit 7013cea | starts 1 % above and 1 % below at tt settled to duties of 0.39680434 and 0.39680441, a spread of 0.000018 % against the row's 0.02 % | 18 |
 | `make recovery` | commit 7013cea | five cases at tt, every one within 0.1 % of its settled duty within 169 ms, none latched (below) | 216 |
 | `make trim-drift` | uncommitted work after 8d3aed0, the clamps as noted in `doc/trim_drift.md` | after trim at 27 C and 1.8 V, the circuit alone reads -0.0031 and -0.0030 % at tt, -0.0008 and +0.0030 % at ss_cold (-40 C, 1.62 V) and -0.0174 and -0.0226 % at ff_hot (105 C, 1.98 V), at 100 and 300 kOhm (below) | 286 |

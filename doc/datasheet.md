@@ -183,7 +183,7 @@ Rows of this table that the run did not pass:
 - error_after_trim_stretch: stretch missed, on the schematic: 0.4633 % (at most 0.25) at ff_hot; 3 values from 0.3188 to 0.4633, 3 outside
 <!-- end of characteristics -->
 
-At ss_cold the shift grows over the milliseconds after the ripple starts, as the triangle's lower threshold drifts, and later two-period windows fail the 0.2 % row.
+Over every two-period window of the 17 ms after the ripple starts, the shift read at most 0.0248 % at tt and 0.0252 % at ss_cold (make ripple-windows on the extracted core at commit c2a243b).
 
 The table and the three plots below are written by `doc/datasheet.py` from the report of one sign-off run. The error after trim against resistance shows the corners as thick lines and the mismatch samples as thin ones.
 

@@ -178,6 +178,13 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The hold runs with the sensor open found a runt on TRI in three runs out of three and the case gave up. Those runs used the coarse options, reltol 1e-4 without the charge tolerance that keeps the triangle's latch from ringing. With chgtol 1e-17 added to the coarse options, the first hold run read its periods without a runt.
 - The open case then stopped at its first chunk, because the period reader refused a gate that was on at a top turn and went off within the period. That is how the loop leaves duty 1 after an open sensor, so the sweep's reads now count such a gate in each period for its own part, while a gate with more than two on-intervals in a period still fails.
 
+## Supply ripple over time
+
+- The settled bench compares only the first two periods after the ripple starts with a quiet window. Followed window by window for 17 ms (make ripple-windows at ss_cold on the circuit of commit 3fa65f1), the shift grew from 0.004 % in the first window to 0.2006 % in the window from 14.6 ms, above the 0.2 % row, while VLO fell 0.71 mV below the quiet run's by 5 ms and 1.4 to 1.5 mV by 15 ms.
+- With the clamp pairs' gates held by fixed sources at the taps' levels in place of VHI and VLO (a deck for this search only, from one settled state at ss_cold), VLO stayed within 8 uV of the quiet run over the first millisecond of ripple, with no trend, where it fell 0.13 mV with the clamps on the taps. Taking the board's 1 pF off IBIAS changed nothing, although under ripple it moves NBIAS by about 1 mV and so every bias current by about 4 %.
+- The same millisecond shows the drift shrinking with the tolerance: VLO fell 0.132, 0.058 and 0.010 mV at reltol 1e-4, 1e-5 and 1e-6. An abstol of 1e-14 A, ngspice's own sparse solver and trapezoidal integration each left it at 0.13 mV, and first-order Gear gave 0.068 mV. Most of the drift therefore comes from ngspice's integration of the charge that each 1 ns edge swings through the clamp pairs' gates, whose sources ride the ripple, and not from the circuit. The taps carry about 0.1 nA at ss_cold, so a residue of a few pA moves them by millivolts. The whole 17 ms at reltol 1e-6 would take about 3.7 times the CPU of a period at 1e-4, and it was not run.
+- The clamps now take their levels from a diode chain of their own (homir_clampref, four lvt diodes at a quarter of the divider's width over length with 0.8 pF across each, 7.6 nA at tt and 15 pA at ss_cold), so the thresholds' taps carry only the inputs of the triangle's comparators and of its current reference. From the same state VLO then stayed within 8 uV of the quiet run over the first millisecond at reltol 1e-4, again with no trend, and make ripple-windows on the circuit of commit c2a243b read 0.0248 % at tt and 0.0252 % at ss_cold as its worst window, with VLO within 0.03 mV of the quiet run's throughout.
+
 ## Counter
 
 - A comment in the counter claimed that a stopped triangle gives a flagged reading every 21 ms. The testbench's stopped-triangle case gave one flagged reading (total 1 048 575 at 20.974 ms) and then none, because after an overflow the counter waits for the next falling edge of TRI. The logic is kept, since the flag stays latched with the counts, and the comment now says one reading.
