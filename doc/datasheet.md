@@ -157,22 +157,22 @@ Typ is the value at tt. Min and Max run over the corners and, where the row was 
 Noise is estimated from ngspice .noise at the loop's operating point, because ngspice has no periodic noise analysis and its devices are silent in transient. The error after trim is the model's, since its full linearity over corners and supply is too long a record for transistor runs.
 
 <!-- characteristics: written by doc/datasheet.py -->
-From `signoff run signoff/homir.toml` at commit 2f83605 (bash .ci/run on a clean clone with an empty HOME, 8 cores alone), which ended in SIGNOFF OPEN.
+From `signoff run signoff/homir.toml` at commit ee1ecc3 (bash .ci/run on a clean clone with an empty HOME, 8 cores alone), which ended in SIGNOFF OPEN.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Error after trim | 50 to 400 kOhm, 1.62 to 1.98 V, quantization bound included |  | 0.319 | 0.499 | % of reading | <= 0.5 %, stretch <= 0.25 % | model (tt, ss_cold, ff_hot, 16 samples) |
-| Error before trim (not binding) | reading D R_ref at 50 kOhm | -0.198 | 0.0216 | 0.256 | % of reading |  | model (tt, ss_cold, ff_hot, 16 samples) |
+| Error before trim (not binding) | reading D R_ref at 50 kOhm | -0.197 | 0.0216 | 0.256 | % of reading |  | model (tt, ss_cold, ff_hot, 16 samples) |
 | Error before trim (not binding) | reading D R_ref at 400 kOhm | -0.242 | -0.0084 | 0.232 | % of reading |  | model (tt, ss_cold, ff_hot, 16 samples) |
-| Reading before trim at 200 kOhm | D R_ref / R_sen, settled loop | 1.00010 | 1.00010 | 1.00135 |  |  | extracted core (tt, ss_cold, ff_hot) |
+| Reading before trim at 200 kOhm | D R_ref / R_sen, settled loop | 1.00010 | 1.00010 | 1.00134 |  |  | extracted core (tt, ss_cold, ff_hot) |
 | RMS code noise | 200 kOhm, one conversion, quantization excluded |  | 21.4 | 24.7 | Ohm | <= 150 Ohm, stretch <= 60 Ohm | model, estimated from .noise (tt, ss_cold, ff_hot) |
-| Code change with supply | 200 kOhm, 1.62 to 1.98 V |  | 0.0669 | 0.0669 | % of reading | <= 0.3 % | extracted core (tt, ss_cold, ff_hot) |
-| Code shift under supply ripple | 200 kOhm, 100 mV peak-to-peak 1 MHz square, first two periods after the ripple starts from a settled loop |  | 0.0174 | 0.0185 | % of reading | <= 0.2 % | extracted core (tt, ss_cold) |
+| Code change with supply | 200 kOhm, 1.62 to 1.98 V |  | 0.067 | 0.067 | % of reading | <= 0.3 % | extracted core (tt, ss_cold, ff_hot) |
+| Code shift under supply ripple | 200 kOhm, 100 mV peak-to-peak 1 MHz square, first two periods after the ripple starts from a settled loop |  | 0.0176 | 0.0176 | % of reading | <= 0.2 % | extracted core (tt, ss_cold) |
 | Reading change with SW capacitance | 3 to 15 pF, worst of 50 and 400 kOhm |  | 0.0095 | 0.0099 | % of reading per pF |  | schematic (tt, ss_cold, ff_hot) |
 | Loop phase margin | 50 to 400 kOhm | 57.4 | 58.6 |  | deg | >= 45 deg | model, loop gain from transistor AC (tt, ss_cold, ff_hot) |
 | Triangle frequency | 1.62 to 1.98 V | 4.13 | 4.98 | 6.08 | kHz |  | schematic (tt, ss_cold, ff_hot) |
 | Conversion time | 50 triangle periods | 8.23 | 10 | 12.1 | ms |  | schematic (tt, ss_cold, ff_hot) |
-| Supply current | 200 kOhm, bridge and IBIAS included, at the corner's supply | 5.53 | 6.28 | 9.7 | uA |  | extracted core (tt, ss_cold, ff_hot) |
+| Supply current | 200 kOhm, bridge and IBIAS included, at the corner's supply | 5.53 | 6.29 | 9.81 | uA |  | extracted core (tt, ss_cold, ff_hot) |
 | Power | 1.8 V, 27 C, 200 kOhm, counter excluded |  | 11.3 |  | uW | <= 40 uW | extracted core (tt) |
 | Counter setup slack | 50 MHz, slow and fast corners, 5 % derate | 7.4 |  |  | ns | >= 0 ns | routed counter |
 | Counter hold slack | slow and fast corners, 5 % derate | 0.104 |  |  | ns | >= 0 ns | routed counter |
@@ -180,7 +180,7 @@ From `signoff run signoff/homir.toml` at commit 2f83605 (bash .ci/run on a clean
 
 Rows of this table that the run did not pass:
 
-- error_after_trim_stretch: stretch missed, on the schematic: 0.4633 % (at most 0.25) at ff_hot; 3 values from 0.3188 to 0.4633, 3 outside
+- error_after_trim_stretch: stretch missed, on the schematic: 0.4633 % (at most 0.25) at ff_hot; 3 values from 0.3189 to 0.4633, 3 outside
 <!-- end of characteristics -->
 
 Over every two-period window of the 17 ms after the ripple starts, the shift read at most 0.0248 % at tt and 0.0252 % at ss_cold (make ripple-windows on the extracted core at commit c2a243b).
