@@ -197,6 +197,6 @@ Each entry is a failure met while building the readout, with its cause and the f
 - The triangle deck's operating point failed every gmin and source stepping and fell back to a transient operating point, which took a third of its CPU time. The deck held TRIV at mid-supply through a source that let go after 1 us, and the operating point converged at once. In one mismatch sample at ff_hot the latch then settled half-set between the taps, and TRIV moved 1.4 mV in 0.2 ms, so no period ended. TRIV is now held below VLO for the operating point, which sets the latch to rise.
 - The model's first offsets came from operating points at the sign-off's reltol of 1e-4, which leaves V(SNS) about 90 uV loose, as much as the offsets being read. The operating-point deck runs at 1e-5. At 1e-6 and 1e-7 the operating point at -40 C and 1.98 V failed.
 - In four of the eight mismatch samples at ss_cold, the triangle released at -40 C and 1.98 V sat near its hold level for about 0.3 ms before it began to rise, so the 0.4 ms run saw no whole period. The cause was not found. A condition without two top turns in the short run now gets a 1 ms run of its own, and the bench fails only when that one also lacks them.
-- With the model and agreement benches the CI run of commit 2f83605 took about 270 CPU-minutes by the bench table, against about 160 before, so it no longer fits 100 minutes on 2 cores. The model bench costs 2.5 to 4 CPU-minutes a run on a full machine, 19 runs in all: its operating points start gmin stepping at every point of their DC sweeps at a reltol of 1e-5, and its triangle deck spends 15 to 17 CPU-seconds on each 0.4 ms run. Not fixed yet, and listed in `signoff/pending`.
+- With the model and agreement benches the CI run of commit 2f83605 took about 270 CPU-minutes by the bench table, against about 160 before, so it no longer fits 100 minutes on 2 cores. The model bench costs 2.5 to 4 CPU-minutes a run on a full machine, 19 runs in all: its operating points start gmin stepping at every point of their DC sweeps at a reltol of 1e-5, and its triangle deck spends 15 to 17 CPU-seconds on each 0.4 ms run. The bench was not changed. On the machine of commit ee1ecc3 the whole run took 919 s on eight cores and 3120 s on two, within both limits.
 - Single operating points at each servo duty failed at -40 C and 1.8 V (D = 0.8) once the clamps changed, through gmin stepping, source stepping and the transient operating point, and printed the previous point's values after the error. The deck now sweeps the duty with a DC sweep from 0.1 to 0.8 and fails on any error line.
 - Run in a folder without the project's `.spiceinit`, the DC sweeps stopped on the kit's BSIM4 parameter check ("Fatal: Dsub is negative"). The block decks now write the same `.spiceinit` as the loop runs (one thread, hsa behaviour, no model check).
